@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Trim search on the transistor circuit, run as a signoff command bench."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET_HZ = 32768.0
+WINDOW_CYCLES = 1024
+KEEP_MAX_COUNT = 1026
+STEPS = 7
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP_LINE = re.compile(
+    r"^trim_step (\d+) trial (\S+) freq_hz (\S+) count (\S+) keep (\S+)\s*$")
+FINAL_LINE = re.compile(r"^trim_final code (\S+) freq_hz (\S+)\s*$")
+
+
+class SearchError(Exception):
+    pass
+
+
+def window_count(freq_hz):
+    return math.floor(freq_hz * WINDOW_CYCLES / TARGET_HZ)
+
+
+def to_int(text, what):
+    value = float(text)
+    if not math.isfinite(value) or value != round(value):
+        raise SearchError(f"{what} is not a whole number: {text}")
+    return int(round(value))
+
+
+def to_freq(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise SearchError(f"frequency is not a positive number: {text}")
+    return value
+
+
+def parse_log(text):
+    """Return the seven steps and the final (code, freq_hz) from an ngspice log."""
+    steps = []
+    final = None
+    for line in text.splitlines():
+        if line.startswith("trim_step"):
+            match = STEP_LINE.match(line)
+            if not match:
+                raise SearchError(f"unreadable step line: {line!r}")
+            index, trial, freq, count, keep = match.groups()
+            steps.append({
+                "index": to_int(index, "step"),
+                "trial": to_int(trial, "trial code"),
+                "freq_hz": to_freq(freq),
+                "count": to_int(count, "count"),
+                "keep": to_int(keep, "keep flag"),
+            })
+        elif line.startswith("trim_final"):
+            match = FINAL_LINE.match(line)
+            if not match or final is not None:
+                raise SearchError(f"unreadable or repeated final line: {line!r}")
+            final = (to_int(match.group(1), "final code"), to_freq(match.group(2)))
+    if len(steps) != STEPS:
+        raise SearchError(f"expected {STEPS} search steps, found {len(steps)}")
+    if final is None:
+        raise SearchError("no final measurement")
+    return steps, final
+
+
+def check_search(steps, final_code):
+    """Replay the binary search from the logged counts and return the code it finds."""
+    code = 0
+    for index, step in enumerate(steps):
+        bit = 64 >> index
+        if step["index"] != index:
+            raise SearchError(f"step {step['index']} out of order")
+        if step["trial"] != code + bit:
+            raise SearchError(f"step {index} tried {step['trial']}, expected {code + bit}")
+        if step["count"] != window_count(step["freq_hz"]):
+            raise SearchError(f"step {index} count {step['count']} does not match its frequency")
+        keep = 1 if step["count"] <= KEEP_MAX_COUNT else 0
+        if step["keep"] != keep:
+            raise SearchError(f"step {index} decision breaks the keep rule")
+        if keep:
+            code += bit
+    if code != final_code:
+        raise SearchError(f"search found {code}, circuit ran at {final_code}")
+    return code
+
+
+def error_pct(freq_hz):
+    return 100.0 * (freq_hz / TARGET_HZ - 1.0)
+
+
+def build_deck(header, netlist):
+    # Include the corner header and cells, then the top level, the stimulus and the search.
+    stimulus = (ROOT / "benches" / "top_stimulus.spice").read_text()
+    control = (ROOT / "benches" / "trim_search.ctl").read_text()
+    return "\n".join([
+        "cowrtc_trimosc trim search on transistors",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'trimosc.spice'}",
+        ".param vdd=1.2",
+        stimulus,
+        ".options reltol=1e-4 method=gear",
+        ".tran 20n 1400u 0 50n",
+        control,
+        ".end",
+        "",
+    ])
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"trim_search: {missing} is not set", file=sys.stderr)
+        return 2
+
+    deck = run_dir / "trim_search.sp"
+    log = run_dir / "trim_search.log"
+    deck.write_text(build_deck(header, netlist))
+    print(f"trim_search: running {deck}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        print(f"trim_search: ngspice failed, see {log}", file=sys.stderr)
+        for line in errors[:5]:
+            print(f"trim_search: {line}", file=sys.stderr)
+        return 1
+
+    try:
+        steps, (final_code, final_hz) = parse_log(result.stdout)
+        code = check_search(steps, final_code)
+    except (SearchError, ValueError) as problem:
+        print(f"trim_search: {problem}", file=sys.stderr)
+        return 1
+
+    for step in steps:
+        print(f"trim_search: step {step['index']} code {step['trial']} "
+              f"count {step['count']} {'kept' if step['keep'] else 'cleared'}", file=sys.stderr)
+    print(f"code = {code}")
+    print(f"freq_khz = {final_hz / 1000:.5f}")
+    print(f"freq_error_pct = {error_pct(final_hz):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+* trimosc_core, chopped two-capacitor core
+
+.subckt trimosc_core VDD VSS ramp vref i_comp sw_a sw_b st1 st2 rs1 rs2 comp_out
+
+* timing capacitors, two 1 pF units each for the common-centroid array
+XC1A c1 VSS cap_cmim w=25.8u l=25.8u
+XC1B c1 VSS cap_cmim w=25.8u l=25.8u
+XC2A c2 VSS cap_cmim w=25.8u l=25.8u
+XC2B c2 VSS cap_cmim w=25.8u l=25.8u
+
+* threshold resistor, 16 meander legs of 232 kOhm, 3.75 MOhm with I_thr = 80 nA gives 0.30 V
+XR1 vref r1 VSS rppd w=0.5u l=461u b=0
+XR2 r1 r2 VSS rppd w=0.5u l=461u b=0
+XR3 r2 r3 VSS rppd w=0.5u l=461u b=0
+XR4 r3 r4 VSS rppd w=0.5u l=461u b=0
+XR5 r4 r5 VSS rppd w=0.5u l=461u b=0
+XR6 r5 r6 VSS rppd w=0.5u l=461u b=0
+XR7 r6 r7 VSS rppd w=0.5u l=461u b=0
+XR8 r7 r8 VSS rppd w=0.5u l=461u b=0
+XR9 r8 r9 VSS rppd w=0.5u l=461u b=0
+XR10 r9 r10 VSS rppd w=0.5u l=461u b=0
+XR11 r10 r11 VSS rppd w=0.5u l=461u b=0
+XR12 r11 r12 VSS rppd w=0.5u l=461u b=0
+XR13 r12 r13 VSS rppd w=0.5u l=461u b=0
+XR14 r13 r14 VSS rppd w=0.5u l=461u b=0
+XR15 r14 r15 VSS rppd w=0.5u l=461u b=0
+XR16 r15 VSS VSS rppd w=0.5u l=461u b=0
+
+* Vref filter, 7.5 us with R, two more units of the array
+XCF1 vref VSS cap_cmim w=25.8u l=25.8u
+XCF2 vref VSS cap_cmim w=25.8u l=25.8u
+
+* steering, two in series to halve the off-current into the held capacitor
+XS1A ramp st1 s1m VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS1B s1m st1 c1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS2A ramp st2 s2m VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS2B s2m st2 c2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* reset, three in series: 36 pA off at ff and 70 C against 130 pA for one device
+* Minimum L on purpose, because a longer lv NMOS leaks more in this kit.
+XR1A c1 rs1 q1a VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XR1B q1a rs1 q1b VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XR1C q1b rs1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XR2A c2 rs2 q2a VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XR2B q2a rs2 q2b VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XR2C q2b rs2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* input swap, phase A: inp = C1, inn = Vref; phase B: inp = Vref, inn = C2
+XW1 c1 sw_a inp VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW2 vref sw_b inp VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW3 vref sw_a inn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW4 c2 sw_b inn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* comparator
+XCMP VDD VSS inp inn i_comp comp_out trimosc_comp
+
+* estimated wire loads
+XCW1 ramp VSS cparasitic c=10f
+XCW2 c1 VSS cparasitic c=6f
+XCW3 c2 VSS cparasitic c=6f
+XCW4 vref VSS cparasitic c=10f
+XCW5 inp VSS cparasitic c=3f
+XCW6 inn VSS cparasitic c=3f
+XCW7 comp_out VSS cparasitic c=3f
+
+.ends trimosc_core

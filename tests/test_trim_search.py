@@ -1,0 +1,60 @@
+"""Tests of the trim search bench's log reading and replay."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import trim_search  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read_case(name):
+    return (CASES / name).read_text()
+
+
+def test_good_log_gives_its_code_and_error():
+    steps, (final_code, final_hz) = trim_search.parse_log(read_case("trim_log_good.txt"))
+    assert trim_search.check_search(steps, final_code) == 55
+    assert trim_search.error_pct(final_hz) == pytest.approx(0.24109, abs=1e-4)
+
+
+def test_error_sign_follows_frequency():
+    assert trim_search.error_pct(32768 * 1.003) == pytest.approx(0.3)
+    assert trim_search.error_pct(32768 * 0.997) == pytest.approx(-0.3)
+
+
+def test_keep_rule_boundary():
+    # count 1026 is kept, 1027 is not; the count is floor(f * 1024 / 32768)
+    assert trim_search.window_count(1026 * 32.0 + 31.9) == 1026
+    assert trim_search.window_count(1027 * 32.0) == 1027
+    assert trim_search.window_count(2 * 32768.0) == 2048
+
+
+def test_flipped_decision_fails():
+    steps, (final_code, _) = trim_search.parse_log(read_case("trim_log_flipped.txt"))
+    with pytest.raises(trim_search.SearchError):
+        trim_search.check_search(steps, final_code)
+
+
+def test_final_code_must_match_replay():
+    steps, _ = trim_search.parse_log(read_case("trim_log_good.txt"))
+    with pytest.raises(trim_search.SearchError):
+        trim_search.check_search(steps, 56)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(trim_search.SearchError):
+        trim_search.parse_log(read_case("trim_log_garbled.txt"))
+
+
+def test_missing_final_fails():
+    with pytest.raises(trim_search.SearchError):
+        trim_search.parse_log(read_case("trim_log_no_final.txt"))
+
+
+def test_empty_log_fails():
+    with pytest.raises(trim_search.SearchError):
+        trim_search.parse_log("")
