@@ -1,6 +1,5 @@
-cowrtc_trimosc core leakage on the ramping capacitor
+cowrtc_trimosc core leakage on the ramp and Vref nodes
 .include ../spice/trimosc_core.spice
-.param vdd=1.2
 .options reltol=1e-4 method=gear
 
 * phase A held: C1 ramps, C2 held at ground
@@ -12,17 +11,42 @@ vst2 st2 0 0
 vrs1 rs1 0 0
 vswb sw_b 0 0
 
-* ramp node mid-ramp, Vref at its level, comparator bias from a kit resistor
+* ramp node mid-ramp and Vref at its level, each held by an ammeter
 vramp ramp 0 0.15
 vvref vref 0 0.3
-xrbias i_comp 0 0 rppd w=0.5u l=20000u b=0
 xdut vdd 0 ramp vref i_comp sw_a sw_b st1 st2 rs1 rs2 comp_out trimosc_core
 xload comp_out_y comp_out vdd 0 sg13g2_inv_1
+
+* comparator bias, about 25 nA through a kit resistor
+xrbias i_comp 0 0 rppd w=0.5u l=57000u b=0
+
+* copy of the threshold resistor, whose current is taken off the Vref reading
+vcopy vref_copy 0 0.3
+xr1 vref_copy r1 0 rppd w=0.5u l=461u b=0
+xr2 r1 r2 0 rppd w=0.5u l=461u b=0
+xr3 r2 r3 0 rppd w=0.5u l=461u b=0
+xr4 r3 r4 0 rppd w=0.5u l=461u b=0
+xr5 r4 r5 0 rppd w=0.5u l=461u b=0
+xr6 r5 r6 0 rppd w=0.5u l=461u b=0
+xr7 r6 r7 0 rppd w=0.5u l=461u b=0
+xr8 r7 r8 0 rppd w=0.5u l=461u b=0
+xr9 r8 r9 0 rppd w=0.5u l=461u b=0
+xr10 r9 r10 0 rppd w=0.5u l=461u b=0
+xr11 r10 r11 0 rppd w=0.5u l=461u b=0
+xr12 r11 r12 0 rppd w=0.5u l=461u b=0
+xr13 r12 r13 0 rppd w=0.5u l=461u b=0
+xr14 r13 r14 0 rppd w=0.5u l=461u b=0
+xr15 r14 r15 0 rppd w=0.5u l=461u b=0
+xr16 r15 0 0 rppd w=0.5u l=461u b=0
 
 .control
 set num_threads=1
 op
+
+* report the net current drawn from each node, positive out of the node
 let leak_ramp_pa = -i(vramp)*1e12
+let leak_vref_pa = (-i(vvref) + i(vcopy))*1e12
 echo "leak_ramp_pa = $&leak_ramp_pa"
+echo "leak_vref_pa = $&leak_vref_pa"
 .endc
 .end

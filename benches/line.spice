@@ -1,7 +1,6 @@
 cowrtc_trimosc line sensitivity at the corner's trimmed code
 .include ../spice/trimosc.spice
 .include top_stimulus.spice
-.param vdd=1.2
 .options reltol=1e-4 method=gear
 .tran 20n 330u 0 50n
 

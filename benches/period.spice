@@ -1,7 +1,6 @@
 cowrtc_trimosc period and chopped offset at code 64
 .include ../spice/trimosc.spice
 .include top_stimulus.spice
-.param vdd=1.2
 .options reltol=1e-4 method=gear
 .tran 20n 330u 0 50n
 
@@ -35,6 +34,12 @@ if vpre - vlow > vhigh - vpre
   let kick_mv = 1000*(vlow - vpre)
 end
 
+* take Vref at both decisions against its mean, as a period error
+meas tran vref_mean avg v(xdut.vref) from=$&ta to=$&tb
+meas tran vref_a find v(xdut.vref) when v(xdut.comp_out)=$&vh rise=1 td=150u
+meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=1 td=150u
+let vref_trip_error_pct = 100*((vref_a + vref_b)/2 - vref_mean)/vref_mean
+
 * average supply power over the same three periods
 meas tran iavg avg i(vsup) from=$&ta to=$&tb
 let power_uw = -iavg*2*vh*1e6
@@ -44,5 +49,6 @@ echo "offset_raw_mv = $&offset_raw_mv"
 echo "offset_residual_mv = $&offset_residual_mv"
 echo "power_uw = $&power_uw"
 echo "vref_kick_mv = $&kick_mv"
+echo "vref_trip_error_pct = $&vref_trip_error_pct"
 .endc
 .end

@@ -1,6 +1,5 @@
 Phase generator delay, supply shift, overlap and current
 
-.param vdd=1.2
 .param vlo=1.08 vhi=1.32
 .param half=15.26u edge=20n
 
@@ -53,7 +52,7 @@ XLlo 0 swa_lo swb_lo st1_lo st2_lo rs1_lo rs2_lo clk_lo phase_load
 XLhi 0 swa_hi swb_hi st1_hi st2_hi rs1_hi rs2_hi clk_hi phase_load
 XLnom 0 swa_nom swb_nom st1_nom st2_nom rs1_nom rs2_nom clk_nom phase_load
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=trap
 .tran 1n 31.1u 0 200n
 
 .control

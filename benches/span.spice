@@ -1,7 +1,7 @@
 cowrtc_trimosc trim span, codes 0 and 127 in one transient
 .include ../spice/trimosc.spice
 .include top_stimulus.spice
-.param vdd=1.2 code=0
+.param code=0
 .options reltol=1e-4 method=gear
 .tran 20n 510u 0 50n
 

@@ -104,7 +104,6 @@ def build_deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'trimosc.spice'}",
-        ".param vdd=1.2",
         stimulus,
         ".options reltol=1e-4 method=gear",
         ".tran 20n 1400u 0 50n",

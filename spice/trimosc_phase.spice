@@ -79,6 +79,11 @@ XMR2N sense_2 delay_2 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p
 XMG2P rs2 sense_2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMG2N rs2 sense_2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* local supply decoupling
+* The drivers switch 20 to 50 fF in under a nanosecond, so they draw their charge from here
+* rather than through the supply wiring.
+XDEC VDD VSS cap_cmim w=25.8u l=25.8u
+
 * estimate wiring
 XCW1 trigger_up VSS cparasitic c=1f
 XCW2 trigger_down VSS cparasitic c=1f

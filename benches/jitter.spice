@@ -1,0 +1,110 @@
+cowrtc_trimosc period jitter, an estimate from .noise
+.include ../spice/trimosc_bias.spice
+.include ../spice/trimosc_dac.spice
+.include ../spice/trimosc_comp.spice
+.options reltol=1e-4 method=gear
+
+* supply and trim pins at code 64, each through a real source impedance
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 10
+vhigh t_high 0 {vdd}
+vlow t_low 0 0
+rt6 t_high trim6 1k
+rt5 t_low trim5 1k
+rt4 t_low trim4 1k
+rt3 t_low trim3 1k
+rt2 t_low trim2 1k
+rt1 t_low trim1 1k
+rt0 t_low trim0 1k
+
+xbias vdd 0 ramp_in ramp vref i_comp i_dacref trimosc_bias
+xdac vdd 0 i_dacref trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp_in trimosc_dac
+
+* Vref node as in the core: 16 rppd legs and the 2 pF filter
+xr1 vref r1 0 rppd w=0.5u l=461u b=0
+xr2 r1 r2 0 rppd w=0.5u l=461u b=0
+xr3 r2 r3 0 rppd w=0.5u l=461u b=0
+xr4 r3 r4 0 rppd w=0.5u l=461u b=0
+xr5 r4 r5 0 rppd w=0.5u l=461u b=0
+xr6 r5 r6 0 rppd w=0.5u l=461u b=0
+xr7 r6 r7 0 rppd w=0.5u l=461u b=0
+xr8 r7 r8 0 rppd w=0.5u l=461u b=0
+xr9 r8 r9 0 rppd w=0.5u l=461u b=0
+xr10 r9 r10 0 rppd w=0.5u l=461u b=0
+xr11 r10 r11 0 rppd w=0.5u l=461u b=0
+xr12 r11 r12 0 rppd w=0.5u l=461u b=0
+xr13 r12 r13 0 rppd w=0.5u l=461u b=0
+xr14 r13 r14 0 rppd w=0.5u l=461u b=0
+xr15 r14 r15 0 rppd w=0.5u l=461u b=0
+xr16 r15 0 0 rppd w=0.5u l=461u b=0
+xcf1 vref 0 cap_cmim w=25.8u l=25.8u
+xcf2 vref 0 cap_cmim w=25.8u l=25.8u
+
+* ramp output into a held node mid-ramp, its current read as a voltage by a noiseless H source
+vhold ramp 0 0.15
+hsense isense 0 vhold 1
+
+* comparator at its trip point, + input from a source that the search below balances
+vin inp 0 0.3
+xcmp vdd 0 inp vref i_comp comp_out trimosc_comp
+xload load_y comp_out vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+let vh = @vsup[dc]/2
+op
+let vthr = v(vref)
+let iramp = -i(vhold)
+
+* balance the comparator by two sweeps around Vref
+let lo = vthr - 20m
+let hi = vthr + 20m
+dc vin $&lo $&hi 0.2m
+meas dc vtrip when v(comp_out)=$&vh cross=1
+let lo = vtrip - 0.2m
+let hi = vtrip + 0.2m
+dc vin $&lo $&hi 2u
+meas dc vtrip when v(comp_out)=$&vh cross=1
+alter vin dc = vtrip
+
+* input-referred noise of the comparator at its trip point
+noise v(comp_out) vin dec 20 1k 100meg
+setplot noise2
+let comp_noise_uv = inoise_total*1e6
+setplot noise1
+let vn = inoise_spectrum
+setplot noise2
+
+* noise of Vref between 1 kHz and the comparator's band
+noise v(vref) vin dec 20 1k 100meg
+setplot noise4
+let vref_noise_uv = onoise_total*1e6
+
+* ramp current noise integrated over one half-period
+noise v(isense) vin dec 20 10 100meg
+setplot noise5
+let f = frequency
+let s = onoise_spectrum^2
+let n = length(f)
+let thalf = 1/(2*32768)
+let w = (sin(pi*f*thalf)/(pi*f))^2
+let g = s*w
+let df = f[1,n-1] - f[0,n-2]
+let area = (g[1,n-1] + g[0,n-2])/2*df
+let charge = sqrt(sum(area))
+
+* sum per half-period: comparator, Vref, ramp charge and the reset's kT/C on 2 pF
+let cramp = 2e-12
+let vramp_uv = charge/cramp*1e6
+let ktc_uv = sqrt(1.380649e-23*(273.15+27)/cramp)*1e6
+let total_uv = sqrt(comp_noise_uv^2 + vref_noise_uv^2 + vramp_uv^2 + ktc_uv^2)
+let slope = vthr/thalf
+let period_jitter_ns = sqrt(2)*total_uv*1e-6/slope*1e9
+
+echo "comp_noise_uv = $&comp_noise_uv"
+echo "vref_noise_uv = $&vref_noise_uv"
+echo "ramp_noise_uv = $&vramp_uv"
+echo "reset_ktc_uv = $&ktc_uv"
+echo "period_jitter_ns = $&period_jitter_ns"
+.endc
+.end

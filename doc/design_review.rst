@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and the architecture was changed for each finding below.
+A second reading of the plan raised three more cases, listed after the table. The last column names the bench
+or row that covers each case now, or the part of the plan that will cover it once that part is built. The rows
+named here are in ``signoff/trimosc.toml``, and those not built yet are in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Make-before-break steering joins the finished capacitor (0.3 V) to the held one. The next ramp then starts
+       near 23 mV, 7.6% short, and the residue follows the switch resistance over supply, which costs 3 to 6%/V
+       against 1%/V.
+     - serious
+     - The phase generator swaps the comparator inputs, opens the finished steering switch, closes the next one
+       while it is held, closes the finished reset, and releases the next reset at least 50 ns after that.
+     - ``phase_delay`` prints the overlap of every switch pair and the reset hold (rows ``phase_overlap`` and
+       ``phase_reset_hold``). ``line`` prints each ramp's start voltage at 1.08 and 1.32 V (row
+       ``ramp_start_shift``), and the ``line_sensitivity`` row.
+   * - 2
+     - A DAC sinking from the ramp node starts every ramp without headroom, loads the node with 127 drains
+       whose capacitance jumps at the 63-to-64 carry, and adds nanoamperes of off-current at fast, 70 C.
+     - serious
+     - The DAC works at the ramp mirror's input, a diode node at fixed voltage, with sign-magnitude units
+       steered between that node and a dump node. The ramp node carries one cascoded drain at every code.
+     - ``dac`` prints the thirteen source currents through the ramp mirror, the DNL and the 63-to-64 step
+       (rows ``dac_step_63_64`` and ``dac_dnl``). ``core_leak`` prints the ramp-node leakage at fast, 70 C.
+       The ``span_*`` and ``function*`` rows.
+   * - 3
+     - A model that uses the drawn 2 pF misses the 20 to 80 fF of switches, comparator input and wiring,
+       which do not follow the cap_cmim corner, and so misses 0.3% at typical.
+     - serious
+     - The model uses the charge to threshold Q_th, measured by a core ramp bench at codes 32 and 96.
+     - Not built yet. The model and its benches are on the pending list, with the rows
+       ``model_error_tt`` and ``model_error``.
+   * - 4
+     - A slew-limited comparator edge meeting a Schmitt threshold that moves with VDD costs 21 to 29 ns a
+       period, or 0.4 to 0.6%/V, against the 0.24% that the line row leaves over the supply range.
+     - serious
+     - t_d may change by at most 15 ns between 1.08 and 1.32 V at every corner (8 ns in the comparator and
+       7 ns in the phase generator). The comparator has a push-pull output stage.
+     - ``comp_delay`` and ``phase_delay`` print t_d at 1.08 and 1.32 V (rows ``comp_td_shift`` and
+       ``phase_td_shift``), and the ``line_sensitivity`` row.
+   * - 5
+     - With the keep rule count <= 1027, a model 0.25% low near code 56 still meets its own row but makes the
+       search return a code that runs +0.62 to +0.69% fast on transistors.
+     - serious
+     - The bit is kept when the count is at most 1026, and the model's own target is 0.2% at every code.
+     - The transistor search applies this rule (``function_tt`` and ``function``), and its unit tests replay
+       it. The model search and ``freq_at_model_code`` are not built yet and are pending.
+   * - 6
+     - The reset switch of the ramping capacitor sits at Vgs = 0 with up to 0.3 V across it and can leak 0.1
+       to 0.4 nA at fast, 70 C. With the resistor's own coefficient, the drift lands near -1.1 to -1.8%.
+     - serious
+     - The reset switches are three minimum-length devices in series (a longer device leaks more in this
+       kit), and the net leakage on the ramp and Vref nodes must stay under 40 pA at fast, 70 C.
+     - ``core_leak`` at the fast corner (rows ``leak_ramp`` and ``leak_vref``), and the ``drift`` row.
+   * - 7
+     - With the oscillator stopped no window closes, every trial is kept, and the search reports code 127 as
+       done. An oscillator that stops mid-search reuses its last count.
+     - serious
+     - A window-closed toggle from the oscillator domain gates the read. A 16-cycle time-out, a count under 256,
+       or a result of 0 or 127 asserts error and keeps the fuse code.
+     - Not built yet. The trim logic, its bench with these cases and its reset test are pending.
+   * - 8
+     - With 127 unit instances in the DAC and a 1 ns step, a full transient takes about 750 s, so CI would
+       take hours.
+     - serious
+     - Each DAC bit is one device whose width is its weight, codes are stepped within one transient, and the
+       search alters and resumes one transient. Every deck states its maximum step and reltol.
+     - The CPU time of every bench at typical is in the README, with the first full transient against its
+       40 s budget.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 30 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - At code 64 no DAC unit reaches the mirror input, so a start-up bench at that code cannot see the DAC's
+       bias lines settle. A slow part trimmed near code 93 would stay more than 1% long until they do.
+     - The start-up bench runs at the corner's trimmed code and at codes 0 and 127, reports the slowest, and
+       takes the first edge after which every period stays within 1% of the settled one.
+     - ``startup`` row, measured by ``scripts/clockmeas.py`` on the three runs.
+   * - 2
+     - Below code 64 the low bits steer PMOS push units and above it NMOS pull units, thirteen sources in all.
+       A model with a base and seven bit currents agrees at codes 0, 64 and 127 and still misses 0.6% at
+       code 32 when push and pull units differ by 3%.
+     - The model takes the six pull currents, the six push currents and the extra push unit separately,
+       selected by the MSB, and is also compared with the transistors at codes 32 and 96.
+     - ``dac`` already prints the thirteen currents. The model is not built yet; the rule stands in its
+       pending row.
+   * - 3
+     - A kick on Vref from the input swap has the same sign in both half-periods, so it adds to the period
+       instead of cancelling. An overlap in the swap joins Vref to the grounded capacitor.
+     - The input swap is break-before-make, and the kick left at each decision is budgeted as a direct period
+       error of at most 0.1%.
+     - ``phase_delay`` prints the overlap of the swap pair (row ``phase_overlap``). ``period`` prints the kick
+       and the Vref shift at the decisions as a period error (row ``vref_kick``).

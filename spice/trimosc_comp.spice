@@ -1,0 +1,43 @@
+* Two-stage continuous-time comparator
+
+.subckt trimosc_comp VDD VSS inp inn i_comp out
+
+* bias diode and 75 nA tail
+* Every PMOS mirror device is the same 1u/2u unit, because a wider device
+* does not scale its subthreshold current with width in this PDK.
+XMP0 i_comp i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT1 tail i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT2 tail i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT3 tail i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair
+XMP1 mirror inn tail VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 stage1 inp tail VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3 mirror mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN4 stage1 mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* clamp stage1 about 0.15 V above the mirror
+* Without it stage1 rests near the tail voltage while inn ramps, and the
+* long way back to the trip point doubles the delay of the falling output.
+XMNC stage1 stage1 mirror VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* second stage, 25 nA pull-up
+* The small NMOS keeps the load on stage1 low, which sets the delay.
+XMP7 stage2 i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN6 stage2 stage1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* hold stage2 high at two NMOS diodes
+* Both stage2 levels are then referred to VSS, so its travel to the next
+* threshold does not grow with the supply.
+XMK1 stage2 stage2 knee VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMK2 knee knee VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* threshold stage, also referred to VSS
+XMP9 buffer i_comp VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN9 buffer stage2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output inverter
+XMP10 out buffer VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN10 out buffer VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+.ends trimosc_comp
