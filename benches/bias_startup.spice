@@ -51,6 +51,12 @@ let settle_10us_us = (tt[k] - 10u * 1.08 / vnom) * 1e6
 if settle_10us_us < 0
   let settle_10us_us = 0
 end
+
+* count a reference that never started as settling at the end of the run
+if ifin < 20n
+  echo "reference off after the 10 us ramp"
+  let settle_10us_us = 200
+end
 let i_thr_na = ifin * 1e9
 let iramp = i(vmramp)
 let i_ramp_na = iramp[length(iramp)-1] * 1e9
@@ -77,6 +83,10 @@ let settle_1ms_us = (tt[k] - 1m * 1.08 / tran1.vnom) * 1e6
 if settle_1ms_us < 0
   let settle_1ms_us = 0
 end
+if ifin1 < 20n
+  echo "reference off after the 1 ms ramp"
+  let settle_1ms_us = 1300
+end
 let settle_us = tran1.settle_10us_us
 if settle_1ms_us > settle_us
   let settle_us = settle_1ms_us
@@ -99,7 +109,7 @@ let b = i(vmramp)
 let r_hi = a[length(a)-1] / b[length(b)-1]
 let ratio_line_pct = (r_hi - tran3.r_lo) / tran3.r_lo * 100
 
-* report, and nothing for a reference that stayed off
+* report, with the ratio only for a reference that started
 let on10 = tran1.ifin
 let on1m = tran2.ifin1
 let settle_10us_us = tran1.settle_10us_us
@@ -108,16 +118,16 @@ let settle_us = tran2.settle_us
 let i_thr_na = tran1.i_thr_na
 let i_ramp_na = tran1.i_ramp_na
 let bias_supply_na = tran1.bias_supply_na
-if on10 > 10n
-  if on1m > 10n
-    echo "settle_10us_us = $&settle_10us_us"
-    echo "settle_1ms_us = $&settle_1ms_us"
-    echo "settle_us = $&settle_us"
+echo "settle_10us_us = $&settle_10us_us"
+echo "settle_1ms_us = $&settle_1ms_us"
+echo "settle_us = $&settle_us"
+echo "i_thr_na = $&i_thr_na"
+echo "i_ramp_na = $&i_ramp_na"
+echo "bias_supply_na = $&bias_supply_na"
+if on10 > 20n
+  if on1m > 20n
+    echo "ratio_line_pct = $&ratio_line_pct"
   end
-  echo "i_thr_na = $&i_thr_na"
-  echo "i_ramp_na = $&i_ramp_na"
-  echo "bias_supply_na = $&bias_supply_na"
-  echo "ratio_line_pct = $&ratio_line_pct"
 end
 .endc
 .end

@@ -1,7 +1,9 @@
 cowrtc_trimosc temperature drift at the corner's trimmed code
 .include ../spice/trimosc.spice
 .include top_stimulus.spice
-.options reltol=1e-4 method=gear
+* Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
+* supply node stops the run with "timestep too small" at the first edges.
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
 .tran 20n 330u 0 50n
 
 .control

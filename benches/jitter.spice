@@ -2,7 +2,7 @@ cowrtc_trimosc period jitter, an estimate from .noise
 .include ../spice/trimosc_bias.spice
 .include ../spice/trimosc_dac.spice
 .include ../spice/trimosc_comp.spice
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-15 method=gear
 
 * supply and trim pins at code 64, each through a real source impedance
 vsup vsrc 0 {vdd}
@@ -45,7 +45,7 @@ vhold ramp 0 0.15
 hsense isense 0 vhold 1
 
 * comparator at its trip point, + input from a source that the search below balances
-vin inp 0 0.3
+vin inp 0 dc 0.3 ac 1
 xcmp vdd 0 inp vref i_comp comp_out trimosc_comp
 xload load_y comp_out vdd 0 sg13g2_inv_1
 
@@ -54,34 +54,26 @@ set num_threads=1
 let vh = @vsup[dc]/2
 op
 let vthr = v(vref)
-let iramp = -i(vhold)
 
-* balance the comparator by two sweeps around Vref
+* balance the comparator by a sweep around Vref
 let lo = vthr - 20m
 let hi = vthr + 20m
-dc vin $&lo $&hi 0.2m
-meas dc vtrip when v(comp_out)=$&vh cross=1
-let lo = vtrip - 0.2m
-let hi = vtrip + 0.2m
-dc vin $&lo $&hi 2u
+dc vin $&lo $&hi 0.1m
 meas dc vtrip when v(comp_out)=$&vh cross=1
 alter vin dc = vtrip
 
-* input-referred noise of the comparator at its trip point
-noise v(comp_out) vin dec 20 1k 100meg
-setplot noise2
-let comp_noise_uv = inoise_total*1e6
-setplot noise1
-let vn = inoise_spectrum
-setplot noise2
+* input-referred noise of the comparator's first stage, which sets its noise
+* The whole chain's gain would rail the output at any sweep resolution, so the first
+* stage output is taken, which stays linear within the sweep's 0.1 mV step.
+noise v(xcmp.stage1) vin dec 20 1k 100meg
 
-* noise of Vref between 1 kHz and the comparator's band
+* noise of Vref over the same band
 noise v(vref) vin dec 20 1k 100meg
-setplot noise4
-let vref_noise_uv = onoise_total*1e6
 
-* ramp current noise integrated over one half-period
+* ramp current noise, read through the H source as 1 V per A
 noise v(isense) vin dec 20 10 100meg
+
+* weight the ramp current noise by one half-period's integration window
 setplot noise5
 let f = frequency
 let s = onoise_spectrum^2
@@ -91,14 +83,16 @@ let w = (sin(pi*f*thalf)/(pi*f))^2
 let g = s*w
 let df = f[1,n-1] - f[0,n-2]
 let area = (g[1,n-1] + g[0,n-2])/2*df
-let charge = sqrt(sum(area))
+let charge = sqrt(mean(area)*length(area))
 
 * sum per half-period: comparator, Vref, ramp charge and the reset's kT/C on 2 pF
 let cramp = 2e-12
+let comp_noise_uv = noise2.inoise_total*1e6
+let vref_noise_uv = noise4.onoise_total*1e6
 let vramp_uv = charge/cramp*1e6
 let ktc_uv = sqrt(1.380649e-23*(273.15+27)/cramp)*1e6
 let total_uv = sqrt(comp_noise_uv^2 + vref_noise_uv^2 + vramp_uv^2 + ktc_uv^2)
-let slope = vthr/thalf
+let slope = op1.vthr/thalf
 let period_jitter_ns = sqrt(2)*total_uv*1e-6/slope*1e9
 
 echo "comp_noise_uv = $&comp_noise_uv"

@@ -52,7 +52,7 @@ XLlo 0 swa_lo swb_lo st1_lo st2_lo rs1_lo rs2_lo clk_lo phase_load
 XLhi 0 swa_hi swb_hi st1_hi st2_hi rs1_hi rs2_hi clk_hi phase_load
 XLnom 0 swa_nom swb_nom st1_nom st2_nom rs1_nom rs2_nom clk_nom phase_load
 
-.options reltol=1e-4 method=trap
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
 .tran 1n 31.1u 0 200n
 
 .control

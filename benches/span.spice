@@ -2,7 +2,9 @@ cowrtc_trimosc trim span, codes 0 and 127 in one transient
 .include ../spice/trimosc.spice
 .include top_stimulus.spice
 .param code=0
-.options reltol=1e-4 method=gear
+* Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
+* supply node stops the run with "timestep too small" at the first edges.
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
 .tran 20n 510u 0 50n
 
 .control

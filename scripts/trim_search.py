@@ -105,7 +105,7 @@ def build_deck(header, netlist):
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'trimosc.spice'}",
         stimulus,
-        ".options reltol=1e-4 method=gear",
+        ".options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear",
         ".tran 20n 1400u 0 50n",
         control,
         ".end",

@@ -74,33 +74,41 @@ XNCK i_comp vcn ncc VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u
 XNC ncc nc VSS VSS sg13_lv_nmos w=1.562u l=10u ng=1 as=0.5312p ad=0.5312p ps=3.805u pd=3.805u
 
 * threshold mirror, 32:8 fingers from the 20 nA master
-* Thick-oxide mirrors on the diode-to-output pairs, because thin-oxide gates leak about
-* 2 pA/um2 at ff and 70 C, which at these areas would move the ratio by percents.
-XPM pmc pm VDD VDD sg13_hv_pmos w=80u l=10u ng=8 as=17p ad=17p ps=103.4u pd=103.4u
+* Every PMOS mirror finger is 1u x 20u at 2.5 nA. This is deep enough in weak inversion that
+* gate tunneling takes about 0.43% of a diode's current at ff and 70 C, and large enough
+* for matching. ramp_in then sits 0.22 to 0.39 V below VDD over codes and corners.
+XPM pmc pm VDD VDD sg13_lv_pmos w=8u l=20u ng=8 as=1.7p ad=1.7p ps=13.4u pd=13.4u
 XPMC pm vcp pmc VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPT ptc pm VDD VDD sg13_hv_pmos w=320u l=10u ng=32 as=57.8p ad=57.8p ps=351.6u pd=351.6u
+XPT ptc pm VDD VDD sg13_lv_pmos w=32u l=20u ng=32 as=5.78p ad=5.78p ps=45.56u pd=45.56u
 XPTC i_thr vcp ptc VDD sg13_lv_pmos w=4u l=1u ng=4 as=1.02p ad=1.02p ps=8.04u pd=8.04u
 
-* ramp mirror, 1:1, 1600 um2 each for matching
-XPR1 pr1c ramp_in VDD VDD sg13_hv_pmos w=160u l=10u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
+* ramp mirror, 17:17 fingers
+* XPRD is gate area only. It gives ramp_in the same tunneling current per nA as the threshold
+* diode (43 fingers on 20 nA), so the robbed fractions cancel in I_thr / I_ramp at every corner
+* and temperature. A gate over an idle channel leaks about twice as much as a saturated
+* finger, so 28 fingers stand for 56.
+XPR1 pr1c ramp_in VDD VDD sg13_lv_pmos w=17u l=20u ng=17 as=3.06p ad=3.06p ps=24.12u pd=24.12u
 XPR1C ramp_in vcp pr1c VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPR2 pr2c ramp_in VDD VDD sg13_hv_pmos w=160u l=10u ng=16 as=30.6p ad=30.6p ps=186.1u pd=186.1u
+XPR2 pr2c ramp_in VDD VDD sg13_lv_pmos w=17u l=20u ng=17 as=3.06p ad=3.06p ps=24.12u pd=24.12u
 XPR2C ramp vcp pr2c VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPRD VDD ramp_in VDD VDD sg13_lv_pmos w=28u l=20u ng=28 as=5.1p ad=5.1p ps=40.2u pd=40.2u
 
 * slew assist
-* The nA branches alone need over 100 us to swing the large mirror gates after power-up.
+* The nA branches alone need over 100 us to swing the mirror gates after power-up.
 * Each sense device trips once its line is within a few tens of mV of its operating point,
-* which turns its boost device off. Each detector then draws only its sink (1 to 2 nA).
+* which turns its boost device off. Each detector then draws only its sink (1 to 3 nA).
+* XKP and XJP are three mirror fingers, because with one finger the fast corner's sink
+* outweighs XJP at the low codes, and XJB then clamps the ramp_in current there.
 XHN kn nm VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHP kn na VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHB VDD kn nm VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XKP kp pm VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKP kp pm VDD VDD sg13_lv_pmos w=3u l=20u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 XKN1 kp nc xkn_1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKN2 xkn_1 nc xkn_2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKN3 xkn_2 nc xkn_3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKN4 xkn_3 nc VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKB VSS kp pm VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XJP kr ramp_in VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XJP kr ramp_in VDD VDD sg13_lv_pmos w=3u l=20u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 XJN1 kr nc xjn_1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XJN2 xjn_1 nc xjn_2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XJN3 xjn_2 nc xjn_3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
