@@ -10,6 +10,7 @@ cowrtc_trimosc temperature drift at the corner's trimmed code
 set num_threads=1
 save v(vdd) v(clk_out)
 let vcorner = @vcorner[dc]
+set vcorner = "$&vcorner"
 
 * find the code that trims this process at 1.2 V and 27 C
 alterparam vdd=1.2
@@ -27,39 +28,32 @@ end
 if code > 127
   let code = 127
 end
+set code = "$&code"
 
-* sweep temperature at the corner's supply
-let vh = vcorner/2
-alterparam vdd=$&vcorner
-alterparam code=$&code
-reset
-option temp=27
-run
-meas tran ta when v(clk_out)=$&vh rise=1 td=150u
-meas tran tb when v(clk_out)=$&vh rise=4 td=150u
-let f27 = 3/(tb-ta)/1000
-reset
-option temp=0
-run
-meas tran ta when v(clk_out)=$&vh rise=1 td=150u
-meas tran tb when v(clk_out)=$&vh rise=4 td=150u
-let f0 = 3/(tb-ta)/1000
-reset
-option temp=70
-run
-meas tran ta when v(clk_out)=$&vh rise=1 td=150u
-meas tran tb when v(clk_out)=$&vh rise=4 td=150u
-let f70 = 3/(tb-ta)/1000
+* sweep temperature at the corner's supply, keeping each figure as a variable
+let vh = $vcorner/2
+set vh = "$&vh"
+alterparam vdd=$vcorner
+alterparam code=$code
+foreach t 27 0 70
+  reset
+  option temp=$t
+  run
+  meas tran ta when v(clk_out)=$vh rise=1 td=150u
+  meas tran tb when v(clk_out)=$vh rise=4 td=150u
+  let f = 3/(tb-ta)/1000
+  set f$t = "$&f"
+end
 
 * report the larger signed deviation from 27 C
-let cold_pct = 100*(f0/f27 - 1)
-let hot_pct = 100*(f70/f27 - 1)
+let cold_pct = 100*($f0/$f27 - 1)
+let hot_pct = 100*($f70/$f27 - 1)
 let drift_pct = hot_pct
 if abs(cold_pct) > abs(hot_pct)
   let drift_pct = cold_pct
 end
-echo "code = $&code"
-echo "freq_27c_khz = $&f27"
+echo "code = $code"
+echo "freq_27c_khz = $f27"
 echo "drift_cold_pct = $&cold_pct"
 echo "drift_hot_pct = $&hot_pct"
 echo "drift_pct = $&drift_pct"

@@ -10,10 +10,12 @@ cowrtc_trimosc start-up at the corner's trimmed code and at codes 0 and 127
 set num_threads=1
 save v(vdd) v(clk_out) v(temp_corner)
 let vcorner = @vcorner[dc]
+set vcorner = "$&vcorner"
 
 * read the corner's temperature from a short run at zero supply
 tran 1n 2n
 let tcorner = v(temp_corner)[0]
+set tcorner = "$&tcorner"
 
 * find the code that trims this process at 1.2 V and 27 C
 alterparam vdd=1.2
@@ -34,20 +36,20 @@ end
 echo "code = $&code"
 
 * start from a supply ramp at the trimmed code, code 0 and code 127
-alterparam vdd=$&vcorner
+alterparam vdd=$vcorner
 alterparam code=$&code
 reset
-option temp=$&tcorner
+option temp=$tcorner
 tran 20n 500u 0 50n
 wrdata startup_trimmed.txt v(clk_out)
 alterparam code=0
 reset
-option temp=$&tcorner
+option temp=$tcorner
 tran 20n 500u 0 50n
 wrdata startup_code0.txt v(clk_out)
 alterparam code=127
 reset
-option temp=$&tcorner
+option temp=$tcorner
 tran 20n 500u 0 50n
 wrdata startup_code127.txt v(clk_out)
 .endc

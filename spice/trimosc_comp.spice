@@ -16,10 +16,11 @@ XMP2 stage1 inp tail VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMN3 mirror mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4 stage1 mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* clamp stage1 about 0.15 V above the mirror
-* Without it stage1 rests near the tail voltage while inn ramps, and the
-* long way back to the trip point doubles the delay of the falling output.
-XMNC stage1 stage1 mirror VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* clamp stage1 above the mirror
+* The clamp is a minimum-length device because its threshold is the
+* highest. A 0.5u length conducts nanoamperes at 20 mV at the fast
+* corner and cuts the first stage's gain to about 4.
+XMNC stage1 stage1 mirror VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * second stage, 25 nA pull-up
 * The small NMOS keeps the load on stage1 low, which sets the delay.
@@ -32,12 +33,27 @@ XMN6 stage2 stage1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=
 XMK1 stage2 stage2 knee VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMK2 knee knee VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* threshold stage, also referred to VSS
-XMP9 buffer i_comp VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* threshold stage, 12.5 nA from two stacked units
+XMP9A buffer_top i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP9B buffer i_comp buffer_top VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN9 buffer stage2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output inverter
-XMP10 out buffer VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN10 out buffer VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* starved inverter, trip point referred to VSS
+* The buffer rises slowly, so it must meet a threshold that does not move
+* with the supply. The pull-up is limited to four units (100 nA), which
+* puts the trip at the NMOS threshold, and it flows only while switching.
+XMPS1 starve i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPS2 starve i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPS3 starve i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPS4 starve i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP10 drive buffer starve VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN10 drive buffer VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* low-threshold inverter, then the output inverter
+* The wide NMOS puts the trip low on the slowly rising drive node.
+XMP11 drive2 drive VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN11 drive2 drive VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP12 out drive2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN12 out drive2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends trimosc_comp
