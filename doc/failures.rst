@@ -59,3 +59,18 @@ Operating point of the bias and DAC
 The DC operating point of the self-biased reference with the DAC has more than one solution. At typical it lands
 at 130 to 150 nA at codes 64 and 65, and a second operating point in the same deck put Vref at 1.13 V. Benches
 therefore take the DAC's currents and every supply current from transients.
+
+Sweep decks losing their figures
+--------------------------------
+
+The drift, line and start-up decks computed figures in one transient's plot and used them after the next
+``reset`` and ``run``, where that plot is no longer current, so ngspice reported "temp equals what?" and
+missing vectors. Each figure that outlives its run is now kept as a control variable (``set``) right after its
+measurement.
+
+Vref leakage through the input swap
+-----------------------------------
+
+In every phase one off swap switch holds Vref (or the comparator input tied to it) against the capacitor held at
+ground. With single devices the Vref node lost 129 pA at fast, 70 C, against the 40 pA budget. Each swap switch is
+now three minimum devices in series, and ``core_leak`` reads 11 pA there.

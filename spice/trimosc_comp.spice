@@ -23,9 +23,11 @@ XMN4 stage1 mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68
 XMNC stage1 stage1 mirror VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * second stage, 25 nA pull-up
-* The small NMOS keeps the load on stage1 low, which sets the delay.
+* The NMOS has the mirror's W/L at half its area, so its trip tracks the
+* mirror voltage over the corners. A 0.3u width trips 40 mV above the
+* mirror at the slow corner and below it at the fast one.
 XMP7 stage2 i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN6 stage2 stage1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN6 stage2 stage1 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold stage2 high at two NMOS diodes
 * Both stage2 levels are then referred to VSS, so its travel to the next
@@ -33,9 +35,9 @@ XMN6 stage2 stage1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=
 XMK1 stage2 stage2 knee VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMK2 knee knee VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* threshold stage, 12.5 nA from two stacked units
-XMP9A buffer_top i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP9B buffer i_comp buffer_top VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* threshold stage, about 18 nA from a 3u long unit
+* The length keeps the out-high current under 150 nA.
+XMP9 buffer i_comp VDD VDD sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN9 buffer stage2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * starved inverter, trip point referred to VSS

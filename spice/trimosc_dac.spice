@@ -28,7 +28,7 @@ XMPULL4 pull_4 i_dacref VDD VDD sg13_lv_pmos w=8u l=16u ng=16 as=2.72p ad=2.72p 
 XMPULL5 pull_5 i_dacref VDD VDD sg13_lv_pmos w=16u l=16u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
 
 * turnaround mirror
-* The offset keeps the mirror diode near 0.1 V or more at the fast corner with no pull
+* The offset keeps the mirror diode above 0.07 V at the fast corner with no pull
 * unit steered in, and the cancel source pushes the same current back into ramp_in.
 XMOFFSET mirror_in i_dacref VDD VDD sg13_lv_pmos w=2u l=16u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
 XMCANCEL ramp_in i_dacref VDD VDD sg13_lv_pmos w=2u l=16u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
@@ -105,7 +105,7 @@ XSPULL5D VSS trim5 pull_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.0
 * tunnelling balance
 * Seven dummy switches on ramp_in, gated by the inverted sign, match the seven
 * sign-gated switches there, so the channel tunnelling into their gates does not step
-* at the 63-to-64 carry (1.5 pA a switch at the fast corner).
+* at the 63-to-64 carry (about 2 pA a switch at the fast corner).
 XSBAL0 ramp_in trim6_n ramp_in VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSBAL1 ramp_in trim6_n ramp_in VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSBAL2 ramp_in trim6_n ramp_in VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
