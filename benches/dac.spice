@@ -30,15 +30,17 @@ XDAC vdd_dac 0 i_dacref trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp_in trimos
 XCW1 ramp_in 0 cparasitic c=3f
 XCW2 i_dacref 0 cparasitic c=3f
 
-* BENCH-ONLY STAND-IN for the trimosc_bias interface, to be replaced by the real block
-* ramp mirror input: cascoded PMOS diode, 42.5 nA base sink; 7.13 nA sink on i_dacref
+* bias interface fixture: cascoded PMOS diode at ramp_in with a 42.5 nA sink, 7.13 nA sink on i_dacref
+* The DC operating point of the real bias block with the DAC is not unique, and this
+* sweep takes one operating point per code, so a fixed fixture stands in for the bias here.
+* The whole-circuit benches use the real block.
 Istandin supply standin_ref 7.13n
 XSNREF standin_ref standin_ref 0 0 sg13_hv_nmos w=4u l=8u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XSNDAC i_dacref standin_ref 0 0 sg13_hv_nmos w=4u l=8u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XSNRAMP ramp_in standin_ref 0 0 sg13_hv_nmos w=23.843u l=8u ng=24 as=8.107p ad=8.107p ps=64.01u pd=64.01u
 XSPRAMP ramp_casc ramp_in ramp_top ramp_top sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPCASC ramp_in ramp_in ramp_casc supply sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* END OF STAND-IN
+* end of the fixture
 
 * Keep gmin far below the pA currents of the units. With the default 1e-12 S the
 * operating point fails at some codes and falls back to the supply at time zero.

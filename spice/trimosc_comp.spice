@@ -23,9 +23,9 @@ XMN4 stage1 mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68
 XMNC stage1 stage1 mirror VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * second stage, 25 nA pull-up
-* The NMOS has the mirror's W/L at half its area, so its trip tracks the
-* mirror voltage over the corners. A 0.3u width trips 40 mV above the
-* mirror at the slow corner and below it at the fast one.
+* The NMOS has the mirror's W/L on a quarter of its area, so its trip
+* stays near the mirror voltage at every corner. A 0.3u width trips 40 mV
+* above the mirror at the slow corner and below it at the fast one.
 XMP7 stage2 i_comp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN6 stage2 stage1 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
