@@ -49,6 +49,13 @@ vin inp 0 dc 0.3 ac 1
 xcmp vdd 0 inp vref i_comp comp_out trimosc_comp
 xload load_y comp_out vdd 0 sg13g2_inv_1
 
+* steer the operating point to the running solution
+* The self-biased reference with the DAC has more than one DC solution, so these
+* nodesets are the settled values of a 300 us transient at typical, where the row is judged.
+.nodeset v(xbias.na)=0.868 v(xbias.nc)=0.172 v(xbias.nm)=0.132 v(xbias.pm)=0.887
+.nodeset v(xbias.vcn)=0.370 v(xbias.vcp)=0.551 v(xbias.gn1)=0.211 v(xbias.gp1)=0.891
+.nodeset v(xbias.su)=1.198 v(ramp_in)=0.887 v(i_dacref)=0.955 v(i_comp)=0.882 v(vref)=0.299
+
 .control
 set num_threads=1
 let vh = @vsup[dc]/2
@@ -63,15 +70,17 @@ meas dc vtrip when v(comp_out)=$&vh cross=1
 alter vin dc = vtrip
 
 * input-referred noise of the comparator's first stage, which sets its noise
+* The band runs from half the clock, below which noise moves whole periods alike and
+* is wander rather than jitter, to about 1/(2 t_d), the comparator's own bandwidth.
 * The whole chain's gain would rail the output at any sweep resolution, so the first
 * stage output is taken, which stays linear within the sweep's 0.1 mV step.
-noise v(xcmp.stage1) vin dec 20 1k 100meg
+noise v(xcmp.stage1) vin dec 20 16k 2meg
 
 * noise of Vref over the same band
-noise v(vref) vin dec 20 1k 100meg
+noise v(vref) vin dec 20 16k 2meg
 
 * ramp current noise, read through the H source as 1 V per A
-noise v(isense) vin dec 20 10 100meg
+noise v(isense) vin dec 20 16k 100meg
 
 * weight the ramp current noise by one half-period's integration window
 setplot noise5

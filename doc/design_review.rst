@@ -49,7 +49,8 @@ Findings of the first review
        period, or 0.4 to 0.6%/V, against the 0.24% that the line row leaves over the supply range.
      - serious
      - t_d may change by at most 15 ns between 1.08 and 1.32 V at every corner (8 ns in the comparator and
-       7 ns in the phase generator). The comparator has a push-pull output stage.
+       7 ns in the phase generator). The comparator's second stage is read by an NMOS threshold
+       stage and a current-starved inverter, whose trips do not move with supply.
      - ``comp_delay`` and ``phase_delay`` print t_d at 1.08 and 1.32 V (rows ``comp_td_shift`` and
        ``phase_td_shift``), and the ``line_sensitivity`` row.
    * - 5

@@ -74,3 +74,36 @@ Vref leakage through the input swap
 In every phase one off swap switch holds Vref (or the comparator input tied to it) against the capacitor held at
 ground. With single devices the Vref node lost 129 pA at fast, 70 C, against the 40 pA budget. Each swap switch is
 now three minimum devices in series, and ``core_leak`` reads 11 pA there.
+
+Thin-oxide NMOS units in the DAC
+--------------------------------
+
+A thin-oxide NMOS conducts about 225 pA at Vgs = 0 at fast, 70 C, so an NMOS pull unit of 0.22 nA cannot have a
+working diode there: the pull units came out 1.05 to 5.8 times their weight. A thick-oxide first cut worked, but
+is outside the specification's device set. The pull units are now PMOS units on the same reference line as the
+push units, and reach ramp_in through one NMOS 1:1 mirror that carries a constant four-unit offset, which an
+equal source returns to ramp_in. The pull steps run 1 to 3.6% above the push steps, which the model must take as
+separate sources.
+
+DAC bias line too slow at power-up
+----------------------------------
+
+About 4.3 pF of gate area on i_dacref, slewed by 7.13 nA, took 167 us to settle. A start-up pull-down on a
+capacitor-held node, released by one unit, brings it to 76 to 95 us. Its first NMOS version leaked 87 pA at fast
+and raised the LSB by 1.2%; it is now a PMOS whose gate sits beyond its source when off.
+
+Comparator clamp at the fast corner
+-----------------------------------
+
+The first comparator's stage-one clamp (0.15u/0.5u) conducted 1.2 nA at 20 mV at fast, 70 C, which cut the first
+stage's gain to about 4. The output then followed the input ramp slowly and the falling output tripped before the
+crossing, so t_d moved 14 ns with supply. A minimum-length clamp, whose threshold is the highest in this kit,
+conducts 0.05 nA there, and a current-starved inverter with its trip referred to VSS brings the shift to 6.9 ns.
+
+Phase generator over its current budget
+---------------------------------------
+
+With a 1290 um rppd leg in each reset hold delay, the phase generator drew 32 nA at typical against its 30 nA
+budget. Most of it was the crowbar current of the reader inverter while the delay node fell slowly, not the
+charge of the hold capacitors: halving the capacitor and doubling the resistor raised it to 44 nA. A 900 um leg
+draws 27 nA and still holds each reset 66 ns or more after its steering switch closes.

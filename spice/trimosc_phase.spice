@@ -57,7 +57,9 @@ XMB6N st2 phase_b_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * and does not move with the supply.
 XMD1P delay_1 st1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMD1N tail_1 st1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR1 delay_1 tail_1 VSS rppd w=0.5u l=1290u b=0
+* 900 um of rppd holds the reset 66 to 79 ns over the corners. A longer leg stretches
+* the reader's crowbar and costs current, a shorter one drops below 50 ns at fast.
+XR1 delay_1 tail_1 VSS rppd w=0.5u l=900u b=0
 XC1 delay_1 VSS cap_cmim w=8.16u l=8.16u
 * Equal narrow long devices keep the trip point near 0.4*VDD at every corner.
 XMR1P sense_1 delay_1 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -71,7 +73,9 @@ XMG1N rs1 sense_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * and does not move with the supply.
 XMD2P delay_2 st2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMD2N tail_2 st2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR2 delay_2 tail_2 VSS rppd w=0.5u l=1290u b=0
+* 900 um of rppd holds the reset 66 to 79 ns over the corners. A longer leg stretches
+* the reader's crowbar and costs current, a shorter one drops below 50 ns at fast.
+XR2 delay_2 tail_2 VSS rppd w=0.5u l=900u b=0
 XC2 delay_2 VSS cap_cmim w=8.16u l=8.16u
 * Equal narrow long devices keep the trip point near 0.4*VDD at every corner.
 XMR2P sense_2 delay_2 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
