@@ -23,7 +23,80 @@ current, and a binary search on a tester's 32.768 kHz reference finds the code t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, from one `signoff run
+signoff/trimosc.toml` made by `.ci/run` on a clean clone at commit 869f573. That run ended SIGNOFF OPEN: every
+row that failed is on the pending list, because the model and the trim logic are not built yet. Nothing here is
+signed off. Corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast
+(ff, bcs, 1.32 V, 70 C).
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Frequency after the trim search on transistors | within ±0.6% | +0.10% (code 57) | -0.10% (code 94) | -0.35% (code 22) |
+| Frequency at code 64, untrimmed | | 34.03 kHz | 28.31 kHz | 41.86 kHz |
+| Frequency at code 0 | at most 29.5 kHz | 22.74 kHz | 18.96 kHz | 27.84 kHz |
+| Frequency at code 127 | at least 36.0 kHz | 45.24 kHz | 37.54 kHz | 55.76 kHz |
+| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.52% | -0.58% | -0.40% |
+| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.35%/V | 0.73%/V | 0.31%/V |
+| Power, logic idle | at most 0.8 uW | 0.503 uW | | |
+| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 79.9 us | 108.6 us | 64.3 us |
+| Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 41.2 us | 33.6 us | 1.8 us |
+| Untrimmed spread, 16 mismatch samples | stretch | 0.74% sigma/mean | | |
+| Comparator offset, raw and after chopping, 16 samples | stretch | 6.06 mV and 0.22 mV sigma | | |
+| Period jitter, estimate from .noise | stretch | 39.7 ns rms | | |
+| Model against transistors | 0.3% tt, 1% corners | not built | | |
+
+The blocks are also held to their shares of the architecture's budgets in the same run.
+
+| Block row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Comparator delay t_d | at most 300 ns | 240 ns | 290 ns | 261 ns |
+| Comparator delay change, 1.08 to 1.32 V | at most 8 ns | 0.9 ns | 1.6 ns | 6.9 ns |
+| Comparator current | at most 150 nA | 145 nA | | |
+| Phase generator delay to the next ramp at 1.32 V | at most 150 ns | 79 ns | 86 ns | 73 ns |
+| Phase generator delay change, 1.08 to 1.32 V | at most 7 ns | 2.5 ns | 3.7 ns | 2.1 ns |
+| Overlap of any switch pair | 0 ns | 0 ns | 0 ns | 0 ns |
+| Reset hold after the steering switch closes | at least 50 ns | 72 ns | 79 ns | 66 ns |
+| Phase generator current | at most 30 nA | 27.3 nA | | |
+| Net leakage on the ramping capacitor and on Vref | within ±40 pA | | | -9.2 pA and 11.2 pA |
+| Vref at the decisions against its mean | within ±0.1% | 0.026% | 0.026% | 0.016% |
+| Ramp start shift, 1.08 to 1.32 V | stretch, 0.3 mV | 0.16 mV | 0.19 mV | 0.15 mV |
+| DAC 63-to-64 step | stretch, 0.5 to 1.5 LSB | 1.00 | 1.00 | 1.02 |
+| DAC DNL | stretch, 0.5 LSB | 0.030 | 0.019 | 0.037 |
+
+The CPU time of each bench at typical, on one thread, was taken from `signoff sim signoff/trimosc.toml BENCH
+--corner tt --samples 0` at commit f760296, before the reset hold delay was shortened. The first full transient
+(the period bench, 330 us from the supply ramp) takes 99 s, against the 40 s that the architecture allows for about
+250 us. The tolerances that the runs need to converge (reltol 1e-4, abstol 1e-14, chgtol 1e-17) cost most of
+it, and this budget is on the pending list. The whole CI run took 23 minutes on 8 cores.
+
+| Bench | CPU time | Bench | CPU time |
+|---|---|---|---|
+| period (also power) | 99 s | comp_delay | 126 s |
+| span | 127 s | dac | 20 s |
+| trim | 384 s | phase_delay | 7 s |
+| drift | 391 s | core_leak | 1 s |
+| line | 369 s | bias_startup | 3 s |
+| startup | 556 s | jitter (at 869f573) | 21 s |
+
+## Known limitations
+
+- Every figure is from the schematic. The core is not drawn yet, so drift is not yet judged on the extracted core.
+- The timed real-number model, the trim logic and its flow are not built, so their rows are open.
+- The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
+  i_dacref, because the DC operating point of the self-biased reference with the DAC is not unique. The
+  whole-circuit benches take every current from transients instead.
+- The jitter bench steers its operating point with nodesets taken from a settled transient at typical, which is
+  where its row is judged, and integrates each noise from half the clock frequency upwards. It is an estimate.
+- The phase generator bench's operating point converges only through ngspice's transient fallback. Its figures
+  are taken from a 31 us transient after a full first period, so the start state does not enter them.
+
+## Trim procedure
+
+The tester feeds its 32.768 kHz reference while the trim code is searched from the MSB down. For each bit the
+trial code is loaded, the oscillator settles for 8 reference cycles, and its rising edges are counted over 1024
+reference cycles (31.25 ms, 0.1% a count). The bit is kept when the count is at most 1026. The seven steps take
+about 0.22 s, and the found code goes to the fuses and the trim pins. The trim logic itself is not built yet; the
+``trim`` bench makes the same seven decisions on the transistor circuit in one transient.
 
 ## Using it
 
