@@ -34,7 +34,7 @@ Findings of the first review
      - serious
      - The DAC works at the ramp mirror's input, a diode node at fixed voltage, with sign-magnitude units
        steered between that node and a dump node. The ramp node carries one cascoded drain at every code.
-     - ``dac`` prints the thirteen source currents through the ramp mirror, the DNL and the 63-to-64 step
+     - ``dac`` prints the thirteen source currents at the ramp mirror's input, the DNL and the 63-to-64 step
        (rows ``dac_step_63_64`` and ``dac_dnl``). ``core_leak`` prints the ramp-node leakage at fast, 70 C.
        The ``span_*`` and ``function*`` rows.
    * - 3
@@ -65,7 +65,8 @@ Findings of the first review
        to 0.4 nA at fast, 70 C. With the resistor's own coefficient, the drift lands near -1.1 to -1.8%.
      - serious
      - The reset switches are three minimum-length devices in series (a longer device leaks more in this
-       kit), and the net leakage on the ramp and Vref nodes must stay under 40 pA at fast, 70 C.
+       kit), as are the input swap switches, and the net leakage on the ramp and Vref nodes must stay under
+       40 pA at fast, 70 C.
      - ``core_leak`` at the fast corner (rows ``leak_ramp`` and ``leak_vref``), and the ``drift`` row.
    * - 7
      - With the oscillator stopped no window closes, every trial is kept, and the search reports code 127 as

@@ -87,8 +87,8 @@ it, and this budget is on the pending list. The whole CI run took 23 minutes on 
   whole-circuit benches take every current from transients instead.
 - The jitter bench steers its operating point with nodesets taken from a settled transient at typical, which is
   where its row is judged, and integrates each noise from half the clock frequency upwards. It is an estimate.
-- The phase generator bench's operating point converges only through ngspice's transient fallback. Its figures
-  are taken from a 31 us transient after a full first period, so the start state does not enter them.
+- The phase generator bench's operating point converges only through ngspice's transient fallback. Its input is
+  held low for the first microsecond, which settles the Schmitt trigger before the first measured edge.
 
 ## Trim procedure
 
