@@ -1,4 +1,5 @@
 * trimosc_bias, current reference and ratio mirrors
+* Typed out by spice/trimosc_bias.py. Change the script, not this file.
 
 .subckt trimosc_bias VDD VSS ramp_in ramp i_thr i_comp i_dacref
 

@@ -1,4 +1,5 @@
 * Trim DAC
+* Typed out by spice/trimosc_dac.py. Change the script, not this file.
 
 .subckt trimosc_dac VDD VSS i_dacref trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp_in
 

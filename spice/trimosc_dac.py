@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Type out the trim DAC netlist with its design comments."""
+import sys
+
+UNIT_W, UNIT_L = 0.5, 16.0        # lv PMOS unit, one finger
+MIRROR_W, MIRROR_L = 0.15, 80.0   # lv NMOS turnaround
+OFFSET_UNITS = 4
+SWITCH_W, SWITCH_L = 0.15, 0.13
+LOGIC_W, LOGIC_L = 0.15, 0.13
+args = dict(a.split("=") for a in sys.argv[2:])
+UNIT_W = float(args.get("uw", UNIT_W)); UNIT_L = float(args.get("ul", UNIT_L))
+MIRROR_L = float(args.get("ml", MIRROR_L)); OFFSET_UNITS = int(args.get("off", OFFSET_UNITS))
+LOGIC_L = float(args.get("ll", LOGIC_L))
+
+def fmt(x):
+    return f"{x:.4f}".rstrip("0").rstrip(".")
+
+def dev(name, d, g, s, b, model, w, l, ng=1):
+    area = w * 0.34
+    perim = 2 * (w / ng + 0.34) * ng
+    return (f"{name} {d} {g} {s} {b} {model} w={fmt(w)}u l={fmt(l)}u ng={ng} "
+            f"as={fmt(area)}p ad={fmt(area)}p ps={fmt(perim)}u pd={fmt(perim)}u")
+
+def unit(name, d, weight):
+    return dev(name, d, "i_dacref", "VDD", "VDD", "sg13_lv_pmos", weight * UNIT_W, UNIT_L, weight)
+
+def pswitch(name, d, g, s):
+    return dev(name, d, g, s, "VDD", "sg13_lv_pmos", SWITCH_W, SWITCH_L)
+
+def inverter(name, y, a):
+    return [dev(f"XM{name}P", y, a, "VDD", "VDD", "sg13_lv_pmos", LOGIC_W, LOGIC_L),
+            dev(f"XM{name}N", y, a, "VSS", "VSS", "sg13_lv_nmos", LOGIC_W, LOGIC_L)]
+
+out = []
+o = out.append
+o("* Trim DAC")
+o("* Typed out by spice/trimosc_dac.py. Change the script, not this file.")
+o("")
+o(".subckt trimosc_dac VDD VSS i_dacref trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp_in")
+o("")
+o("* reference diode")
+o("* Every source is one device with one finger per unit of weight, so the narrow-width")
+o("* shift of the kit cancels in every ratio.")
+o(unit("XMREF", "i_dacref", 32))
+o("")
+o("* push sources")
+for k in range(6):
+    o(unit(f"XMPUSH{k}", f"push_{k}", 1 << k))
+o(unit("XMPUSHX", "push_extra", 1))
+o("")
+o("* pull sources")
+o("* The pull units are PMOS as well and reach ramp_in through one NMOS mirror. A thin-oxide")
+o("* NMOS at one unit a finger sits near Vgs = 0 at the fast corner, where its diode cannot")
+o("* stay saturated.")
+for k in range(6):
+    o(unit(f"XMPULL{k}", f"pull_{k}", 1 << k))
+o("")
+o("* turnaround mirror")
+o(f"* The offset keeps the mirror diode above 0.07 V at the fast corner with no pull")
+o(f"* unit steered in, and the cancel source pushes the same current back into ramp_in.")
+o(unit("XMOFFSET", "mirror_in", OFFSET_UNITS))
+o(unit("XMCANCEL", "ramp_in", OFFSET_UNITS))
+o(dev("XMMIRD", "mirror_in", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
+o(dev("XMMIRO", "ramp_in", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
+o("")
+o("* start-up of the bias line")
+o("* The gate area of the units holds i_dacref near VDD after the supply rises, and the")
+o("* bias sink alone would slew it for over 100 us. The kick node stays at VSS on its")
+o("* capacitor while the pull-down drags the line until the units conduct, then one unit")
+o("* charges the kick node to VDD. The pull-down is a PMOS, so its gate at VDD is beyond")
+o("* its source and it leaks under 1 pA at the fast corner, where an NMOS stack leaks 90 pA.")
+o("XCKICK kick VSS cap_cmim w=5u l=5u")
+o(dev("XMKICK", "VSS", "kick", "i_dacref", "VDD", "sg13_lv_pmos", SWITCH_W, 0.5))
+o(unit("XMKICKL", "kick", 1))
+o("")
+o("* steering switches")
+o("* Every unit goes to its output through two series switches and to VSS through two")
+o("* parallel ones. An off switch then has its gate at VDD and both ends at least 0.35 V")
+o("* below it, so it neither leaks nor tunnels against the pA currents of the units. The")
+o("* switch at the output is the one gated by the sign, so the gate tunnelling seen by")
+o("* ramp_in and mirror_in changes only at the 63-to-64 step.")
+for k in range(6):
+    o(pswitch(f"XSPUSH{k}A", "ramp_in", "trim6", f"push_mid_{k}"))
+    o(pswitch(f"XSPUSH{k}B", f"push_mid_{k}", f"trim{k}", f"push_{k}"))
+    o(pswitch(f"XSPUSH{k}C", "VSS", "trim6_n", f"push_{k}"))
+    o(pswitch(f"XSPUSH{k}D", "VSS", f"trim{k}_n", f"push_{k}"))
+o(pswitch("XSPUSHXA", "ramp_in", "trim6", "push_extra"))
+o(pswitch("XSPUSHXB", "VSS", "trim6_n", "push_extra"))
+for k in range(6):
+    o(pswitch(f"XSPULL{k}A", "mirror_in", "trim6_n", f"pull_mid_{k}"))
+    o(pswitch(f"XSPULL{k}B", f"pull_mid_{k}", f"trim{k}_n", f"pull_{k}"))
+    o(pswitch(f"XSPULL{k}C", "VSS", "trim6", f"pull_{k}"))
+    o(pswitch(f"XSPULL{k}D", "VSS", f"trim{k}", f"pull_{k}"))
+o("")
+o("* tunnelling balance")
+o("* Seven dummy switches on ramp_in, gated by the inverted sign, match the seven")
+o("* sign-gated switches there, so the channel tunnelling into their gates does not step")
+o("* at the 63-to-64 carry (about 2 pA a switch at the fast corner).")
+for k in range(7):
+    o(pswitch(f"XSBAL{k}", "ramp_in", "trim6_n", "ramp_in"))
+o("")
+o("* trim inverters")
+out.extend(inverter("INV6", "trim6_n", "trim6"))
+for k in range(6):
+    out.extend(inverter(f"INV{k}", f"trim{k}_n", f"trim{k}"))
+o("")
+o(".ends trimosc_dac")
+path = sys.argv[1] if len(sys.argv) > 1 else "trimosc_dac.spice"
+with open(path, "w") as f:
+    f.write("\n".join(out) + "\n")

@@ -116,9 +116,10 @@ Both commands install what they need (pytest) on a fresh machine.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, and the top level `trimosc` |
+| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, the others are hand-written |
 | `benches/` | ngspice decks, one per figure group |
 | `scripts/` | the trim search command bench and the clock measurements, with tests in `tests/` |
+| `tests/faults/` | the planted circuit fault, a patch that the sign-off applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met so far |
 
