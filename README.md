@@ -116,7 +116,7 @@ Both commands install what they need (pytest) on a fresh machine.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, the others are hand-written |
+| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
 | `benches/` | ngspice decks, one per figure group |
 | `scripts/` | the trim search command bench and the clock measurements, with tests in `tests/` |
 | `tests/faults/` | the planted circuit fault, a patch that the sign-off applies to a copy |
