@@ -7,10 +7,6 @@ MIRROR_W, MIRROR_L = 0.15, 80.0   # lv NMOS turnaround
 OFFSET_UNITS = 4
 SWITCH_W, SWITCH_L = 0.15, 0.13
 LOGIC_W, LOGIC_L = 0.15, 0.13
-args = dict(a.split("=") for a in sys.argv[2:])
-UNIT_W = float(args.get("uw", UNIT_W)); UNIT_L = float(args.get("ul", UNIT_L))
-MIRROR_L = float(args.get("ml", MIRROR_L)); OFFSET_UNITS = int(args.get("off", OFFSET_UNITS))
-LOGIC_L = float(args.get("ll", LOGIC_L))
 
 def fmt(x):
     return f"{x:.4f}".rstrip("0").rstrip(".")
@@ -105,6 +101,6 @@ for k in range(6):
     out.extend(inverter(f"INV{k}", f"trim{k}_n", f"trim{k}"))
 o("")
 o(".ends trimosc_dac")
-path = sys.argv[1] if len(sys.argv) > 1 else "trimosc_dac.spice"
-with open(path, "w") as f:
+print(f"trimosc_dac: writing {sys.argv[1]}")
+with open(sys.argv[1], "w") as f:
     f.write("\n".join(out) + "\n")
