@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the circuit was built is kept here with its cause and its fix, newest last.
+Each failure met while the circuit was built is kept here with its cause and its fix, roughly in the order met.
+Each entry ends with the run that gave its figures. "Bench" runs are ``signoff sim signoff/trimosc.toml BENCH
+--corner C --samples 0`` on the circuit as it stood before the fix. "Development decks" are block
+characterisation decks that were run outside the repository while the block was designed, and are not kept.
 
 Trim search pinned to 1.2 V
 ---------------------------
@@ -9,6 +12,7 @@ Trim search pinned to 1.2 V
 The command bench of the trim search wrote its own ``.param vdd=1.2`` after the corner header, and the last
 definition of a parameter wins in ngspice. Every corner would have been trimmed at 1.2 V. The line was found by
 reading the deck before the first run and was removed, so the corner's supply from the header now holds.
+No run; found by reading.
 
 Phase generator stopped at its input edge
 -----------------------------------------
@@ -17,9 +21,10 @@ Phase generator stopped at its input edge
 instant the Schmitt trigger regenerates. Gear integration with reltol 1e-4, as the kit notes suggest, still
 stopped, with or without local decoupling. Trapezoidal integration ran at all three corners at first, but stopped again once a hold
 capacitor was changed. The cause is the tolerances, not the method: the default abstol (1 pA) and chgtol
-(10 fC) are far above the currents and charges of these nanoampere nodes. Every transient deck now uses gear with
-reltol 1e-4, abstol 1e-14 and chgtol 1e-17, which runs the phase bench and the whole oscillator at every corner.
+(10 fC) are far above the currents and charges of these nanoampere nodes. Every full-circuit deck, the phase bench and the
+jitter bench now use gear with reltol 1e-4, abstol 1e-14 and chgtol 1e-17, which runs them at every corner.
 The same run at default tolerances differed in frequency by 0.09%, which is a further reason to keep them.
+Runs: bench ``phase_delay`` at slow and fast, and bench ``period`` at tt (the 0.09%).
 
 Thin-oxide gate leakage in the bias mirrors
 -------------------------------------------
@@ -28,14 +33,14 @@ Thin-oxide gates leak about 0.26 pA/um2 at typical and 1.9 pA/um2 at fast, 70 C.
 hundreds of um2 on each diode node, lost percents of their current to it. A first fix used thick-oxide PMOS, which
 the specification's device set does not allow. The mirrors are now thin-oxide at 2.5 nA a 1u x 20u finger, and the
 ramp diode carries extra gate area so that both mirrors lose the same fraction (0.22% at typical, 0.43% at fast,
-70 C). The ratio I_thr/I_ramp then moves 0.003% from 0 to 70 C.
+70 C). The ratio I_thr/I_ramp then moves 0.003% from 0 to 70 C. Runs: development decks of the bias block.
 
 Start-up assist clamping ramp_in
 --------------------------------
 
 The slew-assist detector on ramp_in had a one-finger sense device. At fast and low codes its sink outweighed the
 sense current and the assist clamped ramp_in, so code 0 gave 47.1 nA instead of 41.6 nA. Three-finger sense
-devices keep the detector released at every code.
+devices keep the detector released at every code. Runs: development decks of the bias block with the DAC, at fast.
 
 Binary weights by width alone
 -----------------------------
@@ -43,7 +48,8 @@ Binary weights by width alone
 With each DAC weight drawn as one wide finger, bit 0 came out 30% low on the NMOS side and 39% high on the PMOS side
 (DNL up to 2.8 LSB), because of the kit's narrow-width shift. Each weight is now one device with one unit-width
 finger per unit of weight, so the shift cancels in every ratio. The comparator's tail met the same effect (a 2u
-device gave 16% more than two 1u units, a 6 mV offset) and uses repeated unit devices.
+device gave 16% more than two 1u units, a 6 mV offset) and uses repeated unit devices. Runs: development decks of
+the DAC and the comparator.
 
 Comparator output slewing into a supply-referred threshold
 ----------------------------------------------------------
@@ -51,14 +57,17 @@ Comparator output slewing into a supply-referred threshold
 The first comparator's 25 nA second stage slewed its output node to an inverter threshold at VDD/2, which moved
 t_d by 15 to 20 ns between 1.08 and 1.32 V. The second stage's levels are now held against VSS by NMOS diodes and
 read by an NMOS threshold stage. A push-pull second stage was tried first and gave microsecond delays, because its
-drive node had so much gain that it sat at a rail.
+drive node had so much gain that it sat at a rail. Runs: development decks of the comparator, and bench
+``comp_delay``.
 
 Operating point of the bias and DAC
 -----------------------------------
 
 The DC operating point of the self-biased reference with the DAC has more than one solution. At typical it lands
 at 130 to 150 nA at codes 64 and 65, and a second operating point in the same deck put Vref at 1.13 V. Benches
-therefore take the DAC's currents and every supply current from transients.
+therefore take the DAC's currents and every supply current from transients. The DAC bench, which needs one
+operating point per code, uses a fixed bias fixture, and the jitter bench sets nodesets from a settled transient at
+typical. Runs: development decks of the bias with the DAC, and bench ``jitter`` at tt.
 
 Sweep decks losing their figures
 --------------------------------
@@ -66,14 +75,14 @@ Sweep decks losing their figures
 The drift, line and start-up decks computed figures in one transient's plot and used them after the next
 ``reset`` and ``run``, where that plot is no longer current, so ngspice reported "temp equals what?" and
 missing vectors. Each figure that outlives its run is now kept as a control variable (``set``) right after its
-measurement.
+measurement. Runs: benches ``startup``, ``drift`` and ``line`` at tt.
 
 Vref leakage through the input swap
 -----------------------------------
 
 In every phase one off swap switch holds Vref (or the comparator input tied to it) against the capacitor held at
 ground. With single devices the Vref node lost 129 pA at fast, 70 C, against the 40 pA budget. Each swap switch is
-now three minimum devices in series, and ``core_leak`` reads 11 pA there.
+now three minimum devices in series, and ``core_leak`` reads 11 pA there. Runs: bench ``core_leak`` at fast.
 
 Thin-oxide NMOS units in the DAC
 --------------------------------
@@ -83,14 +92,15 @@ working diode there: the pull units came out 1.05 to 5.8 times their weight. A t
 is outside the specification's device set. The pull units are now PMOS units on the same reference line as the
 push units, and reach ramp_in through one NMOS 1:1 mirror that carries a constant four-unit offset, which an
 equal source returns to ramp_in. The pull steps run 1 to 3.6% above the push steps, which the model must take as
-separate sources.
+separate sources. Runs: development decks of the DAC, and bench ``dac`` for the step figures.
 
 DAC bias line too slow at power-up
 ----------------------------------
 
 About 4.3 pF of gate area on i_dacref, slewed by 7.13 nA, took 167 us to settle. A start-up pull-down on a
 capacitor-held node, released by one unit, brings it to 76 to 95 us. Its first NMOS version leaked 87 pA at fast
-and raised the LSB by 1.2%; it is now a PMOS whose gate sits beyond its source when off.
+and raised the LSB by 1.2%; it is now a PMOS whose gate sits beyond its source when off. Runs: development decks
+of the DAC, and bench ``dac`` for the 76 to 95 us.
 
 Comparator clamp at the fast corner
 -----------------------------------
@@ -99,6 +109,7 @@ The first comparator's stage-one clamp (0.15u/0.5u) conducted 1.2 nA at 20 mV at
 stage's gain to about 4. The output then followed the input ramp slowly and the falling output tripped before the
 crossing, so t_d moved 14 ns with supply. A minimum-length clamp, whose threshold is the highest in this kit,
 conducts 0.05 nA there, and a current-starved inverter with its trip referred to VSS brings the shift to 6.9 ns.
+Runs: bench ``comp_delay`` at fast, and development decks for the clamp currents.
 
 Phase generator over its current budget
 ---------------------------------------
@@ -106,4 +117,36 @@ Phase generator over its current budget
 With a 1290 um rppd leg in each reset hold delay, the phase generator drew 32 nA at typical against its 30 nA
 budget. Most of it was the crowbar current of the reader inverter while the delay node fell slowly, not the
 charge of the hold capacitors: halving the capacitor and doubling the resistor raised it to 44 nA. A 900 um leg
-draws 27 nA and still holds each reset 66 ns or more after its steering switch closes.
+draws 27 nA and still holds each reset 66 ns or more after its steering switch closes. Runs: bench
+``phase_delay`` at tt, slow and fast for each leg length.
+
+Start-up leg latching high
+--------------------------
+
+The first start-up leg sensed nc, the node that its own injection raises, so the reference latched in a
+high-current state with I_thr near 600 nA. The leg now senses the NMOS master line, which its injection does not
+reach. Runs: development decks of the bias block.
+
+Beta multiplier sinks off ratio at fast
+---------------------------------------
+
+The NMOS sink ratios were 0.3 to 0.7% off at fast, because the bottom devices had only 60 to 90 mV across them and
+the single-finger cascodes did not match the bottom devices' widths. A longer cascode-bias stack and cascodes with
+the same finger counts as their bottom devices bring the corner spread of I_thr/I_64 to 0.004%. Runs: development
+decks of the bias block.
+
+DAC operating points falling back to a dead supply
+--------------------------------------------------
+
+With the default gmin of 1e-12 S, far above the picoampere unit currents, the DAC sweep's operating points failed
+at many codes, and ngspice fell back to a solution with the supply at 0 V without an error. The DAC bench sets gmin
+to 1e-15 and checks every operating point's supply and ramp_in voltages, printing no figures if one fails.
+Runs: bench ``dac`` at tt.
+
+Start-up bench reading a dead reference as settled
+--------------------------------------------------
+
+The first start-up bench took settling against the final current. A reference that never starts has a final
+current near zero and so settled at once. The bench now reports the run length (200 us or 1300 us) when the
+final I_thr is below a quarter of its design value, so the planted start-up fault fails its row. Runs: bench
+``bias_startup`` with the start-up leg removed, at tt and slow.
