@@ -24,7 +24,7 @@ current, and a binary search on a tester's 32.768 kHz reference finds the code t
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, from one `signoff run
-signoff/trimosc.toml` made by `.ci/run` on a clean clone at commit 869f573 and repeated with the same figures at 29a9d20. Both runs ended SIGNOFF OPEN: every
+signoff/trimosc.toml` made by `.ci/run` on a clean clone at commit 869f573 and repeated with the same figures at 29a9d20 and at b072943. All three runs ended SIGNOFF OPEN: every
 row that failed is on the pending list, because the model and the trim logic are not built yet. Nothing here is
 signed off. Corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast
 (ff, bcs, 1.32 V, 70 C).
