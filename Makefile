@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup run test unit signoff pending clean
+.PHONY: all setup run test unit signoff pending mismatch-trim clean
 
 all: test
 
@@ -27,6 +27,10 @@ signoff: setup
 	done
 
 test: unit signoff
+
+# run the trim search on 16 fixed-seed mismatch samples at typical, outside CI
+mismatch-trim: setup
+	signoff sim signoff/trimosc.toml trim --corner tt --samples 16 --seed 1 -j 3 --out build/mismatch-trim
 
 pending:
 	@cat signoff/pending

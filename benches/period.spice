@@ -4,29 +4,51 @@ cowrtc_trimosc period and chopped offset at code 64
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
-.tran 20n 330u 0 50n
+.tran 20n 600u 0 50n
 
 .control
 set num_threads=1
-save v(vdd) v(clk_out) v(xdut.comp_out) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.vref) i(vsup)
-run
+save v(clk_out) v(xdut.comp_out) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.vref) i(vsup)
+let vh = @vcorner[dc]/2
 
-* measure three settled periods after 150 us
-let vh = v(vdd)[length(v(vdd))-1]/2
-meas tran ta when v(clk_out)=$&vh rise=1 td=150u
-meas tran tb when v(clk_out)=$&vh rise=4 td=150u
-let freq_khz = 3/(tb-ta)/1000
+* run until two whole periods have passed after 130 us
+* The period is within 0.01% of its final value from 130 us at every corner, so the
+* run stops at the third rising edge after it instead of at a fixed time.
+let tfrom = 130u
+let stop_at = 170u
+let tries = 0
+while tries < 40
+  delete all
+  stop when time > $&stop_at
+  if tries = 0
+    run
+  else
+    resume
+  end
+  let edge_check = 0
+  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+  if edge_check > 0
+    break
+  end
+  let stop_at = stop_at + 10u
+  let tries = tries + 1
+end
+
+* measure the two periods
+meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
+meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
+let freq_khz = 2/(tb-ta)/1000
 
 * take each trip voltage less Vref at the comparator's edges
 let trip_a = v(xdut.xcore.c1) - v(xdut.vref)
 let trip_b = v(xdut.xcore.c2) - v(xdut.vref)
-meas tran va find trip_a when v(xdut.comp_out)=$&vh rise=1 td=150u
-meas tran vb find trip_b when v(xdut.comp_out)=$&vh fall=1 td=150u
+meas tran va find trip_a when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
+meas tran vb find trip_b when v(xdut.comp_out)=$&vh fall=1 td=$&tfrom
 let offset_raw_mv = 1000*(va-vb)/2
 let offset_residual_mv = 1000*(va+vb)/2
 
 * take the largest Vref kick within 2 us of the comparator's rising edge
-meas tran te when v(xdut.comp_out)=$&vh rise=1 td=150u
+meas tran te when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
 let te2 = te + 2u
 meas tran vpre find v(xdut.vref) at=$&te
 meas tran vlow min v(xdut.vref) from=$&te to=$&te2
@@ -36,13 +58,18 @@ if vpre - vlow > vhigh - vpre
   let kick_mv = 1000*(vlow - vpre)
 end
 
-* take Vref at both decisions against its mean, as a period error
-meas tran vref_mean avg v(xdut.vref) from=$&ta to=$&tb
-meas tran vref_a find v(xdut.vref) when v(xdut.comp_out)=$&vh rise=1 td=150u
-meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=1 td=150u
-let vref_trip_error_pct = 100*((vref_a + vref_b)/2 - vref_mean)/vref_mean
+* take Vref at the decisions of the second period against its mean, as a period error
+* Vref still drifts by about 0.1% here while the period has settled, so the two rising
+* decisions are averaged first, which cancels a linear drift.
+meas tran tc2 when v(xdut.comp_out)=$&vh rise=2 td=$&tfrom
+meas tran tc3 when v(xdut.comp_out)=$&vh rise=3 td=$&tfrom
+meas tran vref_mean avg v(xdut.vref) from=$&tc2 to=$&tc3
+meas tran vref_a find v(xdut.vref) at=$&tc2
+meas tran vref_a2 find v(xdut.vref) at=$&tc3
+meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=2 td=$&tfrom
+let vref_trip_error_pct = 100*(((vref_a + vref_a2)/2 + vref_b)/2 - vref_mean)/vref_mean
 
-* average supply power over the same three periods
+* average supply power over the same two periods
 meas tran iavg avg i(vsup) from=$&ta to=$&tb
 let power_uw = -iavg*2*vh*1e6
 

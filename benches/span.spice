@@ -5,21 +5,40 @@ cowrtc_trimosc trim span, codes 0 and 127 in one transient
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
-.tran 20n 510u 0 50n
+.tran 20n 900u 0 50n
 
 .control
 set num_threads=1
-save v(vdd) v(clk_out)
+save v(clk_out)
+let vh = @vcorner[dc]/2
 
-* run at code 0 up to 370 us
-stop when time > 370u
-run
-let vh = v(vdd)[length(v(vdd))-1]/2
-meas tran ta when v(clk_out)=$&vh rise=1 td=150u
-meas tran tb when v(clk_out)=$&vh rise=4 td=150u
-let freq_code0_khz = 3/(tb-ta)/1000
+* run at code 0 until two whole periods have passed after 130 us
+let tfrom = 130u
+let stop_at = 200u
+let tries = 0
+while tries < 60
+  delete all
+  stop when time > $&stop_at
+  if tries = 0
+    run
+  else
+    resume
+  end
+  let edge_check = 0
+  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+  if edge_check > 0
+    break
+  end
+  let stop_at = stop_at + 10u
+  let tries = tries + 1
+end
+meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
+meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
+let freq_code0_khz = 2/(tb-ta)/1000
 
-* step to code 127 and let it settle for 30 us
+* step to code 127 and measure two periods from 10 us later
+* The ramp mirror settles within a few microseconds, and the first measured period
+* starts after the step, so 10 us is enough.
 alter @et6[gain] = 1
 alter @et5[gain] = 1
 alter @et4[gain] = 1
@@ -27,11 +46,24 @@ alter @et3[gain] = 1
 alter @et2[gain] = 1
 alter @et1[gain] = 1
 alter @et0[gain] = 1
-delete all
-resume
-meas tran t127a when v(clk_out)=$&vh rise=1 td=400u
-meas tran t127b when v(clk_out)=$&vh rise=4 td=400u
-let freq_code127_khz = 3/(t127b-t127a)/1000
+let tfrom = time[length(time)-1] + 10u
+let stop_at = tfrom + 40u
+let tries = 0
+while tries < 60
+  delete all
+  stop when time > $&stop_at
+  resume
+  let edge_check = 0
+  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+  if edge_check > 0
+    break
+  end
+  let stop_at = stop_at + 10u
+  let tries = tries + 1
+end
+meas tran t127a when v(clk_out)=$&vh rise=1 td=$&tfrom
+meas tran t127b when v(clk_out)=$&vh rise=3 td=$&tfrom
+let freq_code127_khz = 2/(t127b-t127a)/1000
 
 echo "freq_code0_khz = $&freq_code0_khz"
 echo "freq_code127_khz = $&freq_code127_khz"

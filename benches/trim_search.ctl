@@ -1,26 +1,45 @@
 * seven-step binary trim search on the transistors, in one transient
 .control
 set num_threads=1
-save v(vdd) v(clk_out)
+save v(clk_out)
 let vh = @vcorner[dc]/2
 let code = 64
 let bit = 64
 let k = 0
-let stop_at = 270u
 
-* trial k runs until stop_at, measured over two periods from 120 us before it
+* trial k waits for its rising edges after tfrom, then measures
+* The first trial starts 130 us after the supply ramp and measures two periods. Each
+* later trial starts 10 us after its code is set, which the ramp mirror needs, and
+* measures one period, which starts after the code was set.
+* The final code is measured over two periods.
+let tfrom = 130u
+let stop_at = 170u
 while k < 8
-  delete all
-  stop when time > $&stop_at
-  if k = 0
-    run
-  else
-    resume
+  let periods = 1
+  if k = 0 | k = 7
+    let periods = 2
   end
-  let from = stop_at - 120u
-  meas tran ta when v(clk_out)=$&vh rise=1 td=$&from
-  meas tran tb when v(clk_out)=$&vh rise=3 td=$&from
-  let freq = 2/(tb-ta)
+  let last_edge = periods + 1
+  let tries = 0
+  while tries < 60
+    delete all
+    stop when time > $&stop_at
+    if k = 0 & tries = 0
+      run
+    else
+      resume
+    end
+    let edge_check = 0
+    meas tran edge_check when v(clk_out)=$&vh rise=$&last_edge td=$&tfrom
+    if edge_check > 0
+      break
+    end
+    let stop_at = stop_at + 10u
+    let tries = tries + 1
+  end
+  meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
+  meas tran tb when v(clk_out)=$&vh rise=$&last_edge td=$&tfrom
+  let freq = periods/(tb-ta)
   let count = floor(freq*1024/32768)
   if k < 7
     let trial = code
@@ -51,7 +70,8 @@ while k < 8
   else
     echo "trim_final code $&code freq_hz $&freq"
   end
-  let stop_at = stop_at + 160u
+  let tfrom = time[length(time)-1] + 10u
+  let stop_at = tfrom + 30u
   let k = k + 1
 end
 .endc

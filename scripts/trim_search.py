@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP_LINE = re.compile(
     r"^trim_step (\d+) trial (\S+) freq_hz (\S+) count (\S+) keep (\S+)\s*$")
 FINAL_LINE = re.compile(r"^trim_final code (\S+) freq_hz (\S+)\s*$")
+# The search polls for its edges with this measure, which fails until they have come.
+POLL_FAILURE = re.compile(r"^error: measure\s+edge_check\s")
 
 
 class SearchError(Exception):
@@ -91,6 +93,16 @@ def check_search(steps, final_code):
     return code
 
 
+def simulator_errors(text):
+    """Return the error lines of an ngspice log, less the expected failures of the edge poll."""
+    errors = []
+    for line in text.splitlines():
+        stripped = line.strip().lower()
+        if stripped.startswith("error") and not POLL_FAILURE.match(stripped):
+            errors.append(line.strip())
+    return errors
+
+
 def error_pct(freq_hz):
     return 100.0 * (freq_hz / TARGET_HZ - 1.0)
 
@@ -106,7 +118,7 @@ def build_deck(header, netlist):
         f".include {ROOT / 'spice' / 'trimosc.spice'}",
         stimulus,
         ".options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear",
-        ".tran 20n 1400u 0 50n",
+        ".tran 20n 2000u 0 50n",
         control,
         ".end",
         "",
@@ -129,8 +141,7 @@ def main():
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
                             capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith("error")]
+    errors = simulator_errors(result.stdout + result.stderr)
     if result.returncode != 0 or errors:
         print(f"trim_search: ngspice failed, see {log}", file=sys.stderr)
         for line in errors[:5]:

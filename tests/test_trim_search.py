@@ -58,3 +58,19 @@ def test_missing_final_fails():
 def test_empty_log_fails():
     with pytest.raises(trim_search.SearchError):
         trim_search.parse_log("")
+
+
+def test_edge_poll_failures_are_not_errors():
+    log = ("Error: measure  edge_check  when(WHEN) : out of interval\n"
+           "trim_step 0 trial 64 freq_hz 3.3e4 count 1031 keep 0\n")
+    assert trim_search.simulator_errors(log) == []
+
+
+def test_other_errors_are_kept():
+    log = ("Error: measure  edge_check  when(WHEN) : out of interval\n"
+           "Error: measure  tb  when(WHEN) : out of interval\n"
+           "error: timestep too small\n")
+    assert trim_search.simulator_errors(log) == [
+        "Error: measure  tb  when(WHEN) : out of interval",
+        "error: timestep too small",
+    ]
