@@ -86,11 +86,19 @@ end
 * steps, linearity and the bit currents
 let lsb = (current[127] - current[0]) / 127
 let dnl_max = 0
+let dnl_high = -1
+let dnl_low = 1
 let index = 0
 while index < 127
-  let dnl = abs((current[index + 1] - current[index]) / lsb - 1)
-  if dnl > dnl_max
-    let dnl_max = dnl
+  let dnl = (current[index + 1] - current[index]) / lsb - 1
+  if abs(dnl) > dnl_max
+    let dnl_max = abs(dnl)
+  end
+  if dnl > dnl_high
+    let dnl_high = dnl
+  end
+  if dnl < dnl_low
+    let dnl_low = dnl
   end
   let index = index + 1
 end
@@ -105,6 +113,10 @@ echo "i_code64_na = $&i_code64_na"
 echo "ramp_in_code64_v = $&ramp_in_code64"
 echo "dac_lsb_pa = $&dac_lsb_pa"
 echo "dac_dnl_lsb = $&dac_dnl_lsb"
+let dac_dnl_max_lsb = dnl_high
+let dac_dnl_min_lsb = dnl_low
+echo "dac_dnl_max_lsb = $&dac_dnl_max_lsb"
+echo "dac_dnl_min_lsb = $&dac_dnl_min_lsb"
 echo "dac_step_63_64_lsb = $&dac_step_63_64_lsb"
 echo "dac_ratio_code0 = $&dac_ratio_code0"
 echo "dac_ratio_code127 = $&dac_ratio_code127"
