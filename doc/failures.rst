@@ -69,6 +69,32 @@ therefore take the DAC's currents and every supply current from transients. The 
 operating point per code, uses a fixed bias fixture, and the jitter bench sets nodesets from a settled transient at
 typical. Runs: development decks of the bias with the DAC, and bench ``jitter`` at tt.
 
+The search was repeated on the present netlists, with the DAC at codes 0, 64, 65 and 127 and the loads of the
+``bias_loop`` bench. An operating point started from each of fourteen nodesets (everything off with the start-up
+leg armed or disarmed, the core driven high, i_dacref at either rail, ramp_in at either rail, the threshold
+master off or low, Vref near the supply, nm high, vcn low, vcp high) landed on the working point at every
+corner, with I_thr at 79.78 nA (tt), 63.81 nA (slow) and 118.29 nA (fast). Supply sweeps up from 0 V and down
+from the corner's supply agree above 0.2 V, so the circuit has no second operating point in the supply range.
+A sweep of a source forcing the gate of XM2, with the loop cut there, crosses the returned voltage once, at
+0.174 V. At 0 V the core's own leakage returns 57 mV, so the zero-current state is no DC solution either, only
+a state that leakage leaves slowly. The wrong operating points that the earlier cut showed are therefore
+not found in the present circuit, and the states that matter are those that a transient can start from.
+The ``bias_states`` bench starts from each of them with the supply up. Runs: development decks of the bias
+with the DAC (operating points and sweeps), at tt, slow and fast.
+
+Start-up after a supply dip
+---------------------------
+
+A short supply dip can stop the core while the start-up sense node su stays charged on its capacitor, and
+can leave the DAC bias line at the supply with the kick node charged. Both arming circuits act only once, at
+the supply ramp. From the core off with su at the supply, the reference waits for leakage to start the core.
+I_thr reaches 95% of its working value after about 127 us at tt and stays off past 200 us at slow, while the fast
+corner's leakage starts it in 64 us. From i_dacref at the supply, the 7.13 nA sink slews the line's gate area
+alone, and the ramp current settles in 124 to 134 us at tt and 181 to 192 us at slow (codes 127 and 0). The
+``bias_dip`` row holds these states to 100 us and is not met. A fix needs a sense for each arming node that
+discharges it whenever its line carries no current, and it is not built. Runs: bench ``bias_states`` at tt,
+slow and fast, and a 3 ms development run of the disarmed state at tt for the 127 us.
+
 Sweep decks losing their figures
 --------------------------------
 
@@ -150,3 +176,15 @@ The first start-up bench took settling against the final current. A reference th
 current near zero and so settled at once. The bench now reports the run length (200 us or 1300 us) when the
 final I_thr is below a quarter of its design value, so the planted start-up fault fails its row. Runs: bench
 ``bias_startup`` with the start-up leg removed, at tt and slow.
+
+DAC linearity under mismatch
+----------------------------
+
+The trim search needs every step of the DAC between 0 and 1.5 LSB, because one LSB is about 0.51% of
+frequency near the typical code and a step above 0.79% lets the search return a code below -0.6%. The ``dac``
+bench now prints the signed largest and smallest DNL. Over 16 mismatch samples at typical the DNL lies
+between -0.407 and +0.375 LSB, with sigmas of about 0.08 LSB, so the present unit (0.5u x 16u, one finger a
+unit) meets the rows without a design change. A second draw of 16 samples (seed 2) gave -0.403 to +0.380
+LSB. The worst sample leaves 0.125 LSB below +0.5 LSB, about 1.5 sigma of that figure, so a larger unit is
+the first lever if the extracted layout adds mismatch. Runs: ``signoff sim signoff/trimosc.toml dac --corner tt --samples 16``,
+and the same with ``--seed 2``.

@@ -63,6 +63,24 @@ The blocks are also held to their shares of the architecture's budgets in the sa
 | DAC 63-to-64 step | stretch, 0.5 to 1.5 LSB | 1.00 | 1.00 | 1.02 |
 | DAC DNL | stretch, 0.5 LSB | 0.030 | 0.019 | 0.037 |
 
+The rows below were added after that run. Their figures come from `signoff sim signoff/trimosc.toml BENCH
+--corner C --samples 0` at each corner, and from `--samples 16` (and again with `--seed 2`) at typical for the
+mismatch rows. They have not been through a whole `signoff run` yet.
+
+| Block row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Peak loop gain of the reference's core loop | at most 0.8 | 0.485 at 79 kHz | 0.499 at 79 kHz | 0.455 at 89 kHz |
+| Loop gain at 1 Hz | | 0.406 | 0.411 | 0.386 |
+| Recovery of I_thr from a disturbed state, slowest | at most 100 us | 74.8 us | 75.0 us | 67.5 us |
+| Recovery of the ramp current from the same states | at most 100 us | 73.8 us | 74.0 us | 66.0 us |
+| Recovery after a supply dip, arming nodes charged | at most 100 us | over 200 us | over 200 us | 74.5 us |
+| DAC DNL, 16 mismatch samples, largest and smallest | at most +0.5, at least -1 LSB | +0.375, -0.407 (seed 2: +0.380, -0.403) | | |
+
+The loop bench cuts the core loop at the gate of XM2 in a copy of the bias netlist that it types out itself,
+and reads the loop gain with Middlebrook's double injection at the operating point. It starts that operating
+point from the node voltages of a settled 200 us transient and prints nothing unless its I_thr agrees with the
+transient within 1%.
+
 The CPU time of each bench at typical, on one thread, was taken from `signoff sim signoff/trimosc.toml BENCH
 --corner tt --samples 0` at commit f760296, before the reset hold delay was shortened. The first full transient
 (the period bench, 330 us from the supply ramp) takes 99 s, against the 40 s that the architecture allows for about
@@ -77,6 +95,7 @@ it, and this budget is on the pending list. The whole CI run took 23 minutes on 
 | drift | 391 s | core_leak | 1 s |
 | line | 369 s | bias_startup | 3 s |
 | startup | 556 s | jitter (at 869f573) | 21 s |
+| bias_loop | 3 s | bias_states | 21 s |
 
 ## Known limitations
 
@@ -85,6 +104,8 @@ it, and this budget is on the pending list. The whole CI run took 23 minutes on 
 - The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
   i_dacref, because the DC operating point of the self-biased reference with the DAC is not unique. The
   whole-circuit benches take every current from transients instead.
+- A short supply dip that leaves the start-up sense node or the DAC kick node charged is not recovered within
+  100 us at tt and slow (the `bias_dip` row, on the pending list).
 - The jitter bench steers its operating point with nodesets taken from a settled transient at typical, which is
   where its row is judged, and integrates each noise from half the clock frequency upwards. It is an estimate.
 - The phase generator bench's operating point converges only through ngspice's transient fallback. Its input is
@@ -118,7 +139,7 @@ Both commands install what they need (pytest) on a fresh machine.
 |---|---|
 | `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
 | `benches/` | ngspice decks, one per figure group |
-| `scripts/` | the trim search command bench and the clock measurements, with tests in `tests/` |
+| `scripts/` | the trim search and bias loop command benches and the clock measurements, with tests in `tests/` |
 | `tests/faults/` | the planted circuit fault, a patch that the sign-off applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met so far |
