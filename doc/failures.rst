@@ -188,3 +188,17 @@ unit) meets the rows without a design change. A second draw of 16 samples (seed 
 LSB. The worst sample leaves 0.125 LSB below +0.5 LSB, about 1.5 sigma of that figure, so a larger unit is
 the first lever if the extracted layout adds mismatch. Runs: ``signoff sim signoff/trimosc.toml dac --corner tt --samples 16``,
 and the same with ``--seed 2``.
+
+Supply steps within one run
+---------------------------
+
+To save CPU time, the line bench first stepped the supply from 1.2 to 1.08 and 1.32 V within one transient and
+measured two periods 20 us after each step. The bias then takes about 100 us to settle. After a step from 1.2 to
+1.32 V at code 64 and typical, the periods ran 0.13%, 0.07% and 0.02% short of their settled value, against a
+settled change of only +0.05%, so the stepped bench read nearly twice the true line sensitivity. The drift bench
+at fast, which stepped to 1.32 V before its 27 C figure, read -0.42% where a fresh run gives -0.40%. Each supply
+and temperature point now starts from its own supply ramp and is measured over two periods from 130 us, where
+the period is within 0.01% of its final value at every corner. Only the code is changed within a run, which
+settles in a few microseconds (a one-period figure 10 us after a code change agreed with a two-period one to
+0.001% in the trim bench). Runs: a development deck at tt with the supply stepped at 200 us, bench ``drift``
+at fast, and bench ``trim`` at tt.
