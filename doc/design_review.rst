@@ -116,3 +116,55 @@ Cases of the second reading
        error of at most 0.1%.
      - ``phase_delay`` prints the overlap of the swap pair (row ``phase_overlap``). ``period`` prints the kick
        and the Vref shift at the decisions as a period error (row ``vref_kick``).
+
+Findings of the review of the changed plan
+------------------------------------------
+
+After the first cut, the DAC, model and run-time sections of the plan were rewritten and reviewed once more,
+working by hand from the first cut's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The first cut's benches take about 10,000 CPU-s. The model, the extracted core, the logic and its flow
+       add to that, beyond the 150 CPU-minutes that a 2-core machine allows.
+     - serious
+     - Each whole-circuit bench stops once the edges that it measures are in, and measures two periods from
+       130 us, where the period has settled to 0.01%. Codes are stepped within one transient. Supplies and
+       temperatures are not, because the bias needs 100 us to settle after a supply step.
+     - The CPU time of every bench and the CI run's wall time in the README.
+   * - 10
+     - A model that reads 0.3% high at every code meets a 0.3% row at codes 32 and 96, and the search on it
+       returns a code that runs at -0.65% on transistors.
+     - serious
+     - The model's own rows are 0.2% at typical at all five compared codes and at the code that the model's
+       search finds.
+     - Not built yet. The model bench and ``model_trim`` are on the pending list.
+   * - 11
+     - A window of fixed length catches floor(x) or floor(x)+1 edges depending on phase, so an oracle that
+       computes the count from the model's frequency fails a correct design most of the time.
+     - serious
+     - The logic bench counts the clk_osc edges in each window itself, with directed cases of exactly 1026
+       and 1027 edges.
+     - Not built yet. The trim logic and its bench are on the pending list.
+   * - 12
+     - Every compared point of the model lies where that corner's parameters were measured, so a supply or
+       temperature term of the wrong sign reaches no compared figure.
+     - serious
+     - The model bench also runs the transistor top at code 64 at the other end of the corner's supply and
+       temperature ranges.
+     - Not built yet. The model bench is on the pending list.
+   * - 13
+     - A DNL row of 1 LSB keeps the DAC monotonic but not the trimmed accuracy. A sample with a +0.8 LSB
+       step just above its trim code makes the search return about -0.72%.
+     - serious
+     - Every mismatch sample must keep its DNL between -1 and +0.5 LSB at typical.
+     - ``dac`` on 16 samples at typical (rows ``dac_dnl_high_mismatch`` and ``dac_dnl_low_mismatch``), and
+       ``make mismatch-trim``, whose result is in the README.
