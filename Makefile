@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup run test unit signoff pending clean
+.PHONY: all setup run test unit rules signoff pending clean
 
 all: test
 
@@ -20,13 +20,17 @@ run: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# check LU.b and the wide-metal spacing on the drawn core
+rules: setup
+	$(PYTHON) layout/check_rules.py build/gds/trimosc_core.gds trimosc_core
+
 signoff: setup
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit rules signoff
 
 pending:
 	@cat signoff/pending
