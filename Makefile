@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup run test unit rules signoff pending clean
+.PHONY: all setup run test unit rules signoff crossings pending clean
 
 all: test
 
@@ -31,6 +31,10 @@ signoff: setup
 	done
 
 test: unit rules signoff
+
+# run the block benches once at the corner crossings, outside CI (about 25 CPU-minutes)
+crossings: setup
+	bash crossings/run.sh
 
 pending:
 	@cat signoff/pending
