@@ -9,16 +9,22 @@ crossings="slow_cold fast_hot_low ss_low_rc ff_high_rc sf fs"
 passive_crossings="ss_low_rc ff_high_rc"
 
 mkdir -p "$logs"
-rm -f "$logs"/*.log "$logs"/failed
+rm -f "$logs"/*.log "$logs"/stopped
 signoff validate "$config" || exit 1
 
 # run one bench at one crossing and keep its output
 simulate() {
   local bench=$1 corner=$2
   echo "crossings: $bench at $corner"
-  if ! signoff sim "$config" "$bench" --corner "$corner" > "$logs/$bench.$corner.log" 2>&1; then
-    echo "crossings: $bench at $corner stopped, see $logs/$bench.$corner.log"
-    echo "$bench $corner" >> "$logs/failed"
+  local log="$logs/$bench.$corner.log"
+  if signoff sim "$config" "$bench" --corner "$corner" > "$log" 2>&1; then
+    return
+  fi
+  if grep -q "^row .*, missed " "$log"; then
+    echo "crossings: $bench at $corner missed a row"
+  else
+    echo "crossings: $bench at $corner stopped, see $log"
+    echo "$bench $corner" >> "$logs/stopped"
   fi
 }
 
@@ -43,9 +49,9 @@ wait
 echo "crossings: rows"
 grep -h "^row " "$logs"/*.log | tee "$logs/rows.txt"
 status=0
-if [ -s "$logs/failed" ]; then
+if [ -s "$logs/stopped" ]; then
   echo "crossings: runs that stopped:"
-  cat "$logs/failed"
+  cat "$logs/stopped"
   status=1
 fi
 if grep -v ", met " "$logs/rows.txt" | grep -q .; then
