@@ -150,3 +150,23 @@ The first start-up bench took settling against the final current. A reference th
 current near zero and so settled at once. The bench now reports the run length (200 us or 1300 us) when the
 final I_thr is below a quarter of its design value, so the planted start-up fault fails its row. Runs: bench
 ``bias_startup`` with the start-up leg removed, at tt and slow.
+
+Ramp node leakage at the fast corner on a low supply
+----------------------------------------------------
+
+At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node lost a net 72.3 pA against its
+40 pA budget, where the fast corner at 1.32 V reads -9.2 pA. The off reset and steering stacks leak out of the
+node, and the gate leakage of the on steering and swap switches, whose gates are driven to VDD, flows into it.
+The two nearly cancel at 1.32 V, and at 1.08 V the gate leakage falls. With only the two switch gates raised to
+1.32 V the node reads -8.8 pA again. The core is not changed yet, and the case is on the pending list. Runs:
+``make crossings`` at e7c069b, and an operating-point deck made from its ``core_leak`` deck, which is not kept.
+
+Wide lines shielded by their own copy
+-------------------------------------
+
+The wide-metal spacing check first measured the space from each metal layer to its wide part with KLayout's
+separation check, as the kit's deck does. With shielding on, the wide part's copy of a line shields the
+line's own edge, so a 0.21 um gap between two 0.31 um Metal1 lines was not flagged, while the same gap beside
+a 0.2 um line was. The check now runs without KLayout's shielding and drops each gap whose space between the
+two edges holds metal. Runs: ``tests/test_check_rules.py``, and the same two cases through a short KLayout
+DRC script with the statements of the kit's deck, which gave 0 and 1 pairs and is not kept.

@@ -82,6 +82,8 @@ it, and this budget is on the pending list. The whole CI run took 23 minutes on 
 
 - Every figure is from the schematic. The core is not drawn yet, so drift is not yet judged on the extracted core.
 - The timed real-number model, the trim logic and its flow are not built, so their rows are open.
+- At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage is +72.3 pA
+  against its 40 pA budget. Every other block row holds at every crossing, as the page Corner crossings records.
 - The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
   i_dacref, because the DC operating point of the self-biased reference with the DAC is not unique. The
   whole-circuit benches take every current from transients instead.
@@ -107,7 +109,9 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 | Command | What it does |
 |---|---|
 | `make run` | simulates the oscillator at typical, runs the seven-step trim search on the transistors and prints the code and frequency |
-| `make test` | runs the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests of the measurement scripts, `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, `build/gds/trimosc_core.gds`, and fails while it is missing |
+| `make crossings` | runs every block bench once at the corner crossings, outside CI (about 21 CPU-minutes), and records its logs in `build/crossings/` |
 | `make pending` | prints the rows and parts that are not met or not built yet |
 
 Both commands install what they need (pytest) on a fresh machine.
@@ -119,9 +123,11 @@ Both commands install what they need (pytest) on a fresh machine.
 | `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
 | `benches/` | ngspice decks, one per figure group |
 | `scripts/` | the trim search command bench and the clock measurements, with tests in `tests/` |
+| `layout/check_rules.py` | the project's own measurement of LU.b and the wide-metal spacing rules on a GDS, with tests in `tests/` |
+| `crossings/` | the configuration of the corner crossings and the script that `make crossings` runs |
 | `tests/faults/` | the planted circuit fault, a patch that the sign-off applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the design review table, the design failures met so far and the results at the corner crossings |
 
 ## Ports
 
