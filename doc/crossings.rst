@@ -55,12 +55,12 @@ crossings (``ss_low_rc`` and ``ff_high_rc``), where R·C moves against the trans
 ``ff_high_rc`` differ only through the kit's R and C.
 
 Every figure below is from the schematic with estimated wire loads, from one run of ``make crossings`` at
-commit e7c069b. The run took about 21 CPU-minutes and 13 minutes of wall time.
+commit e7c069b, which each table names. The run took about 21 CPU-minutes and 13 minutes of wall time.
 
 Bias
 ----
 
-.. list-table::
+.. list-table:: Bias, from make crossings at e7c069b
    :header-rows: 1
 
    * - Figure
@@ -101,7 +101,7 @@ The reference starts at every crossing, and the mirror ratio stays flat over the
 DAC
 ---
 
-.. list-table::
+.. list-table:: DAC, from make crossings at e7c069b
    :header-rows: 1
 
    * - Figure
@@ -159,7 +159,7 @@ The DAC bench runs on its fixed bias fixture, so R and C change nothing at ss (`
 Comparator
 ----------
 
-.. list-table::
+.. list-table:: Comparator, from make crossings at e7c069b
    :header-rows: 1
 
    * - Figure
@@ -190,7 +190,7 @@ Comparator
 Phase generator
 ---------------
 
-.. list-table::
+.. list-table:: Phase generator, from make crossings at e7c069b
    :header-rows: 1
 
    * - Figure
@@ -240,7 +240,7 @@ leg, which are both low there.
 Core leakage
 ------------
 
-.. list-table::
+.. list-table:: Core leakage, from make crossings at e7c069b
    :header-rows: 1
 
    * - Figure
@@ -271,7 +271,7 @@ Core leakage
 Whole circuit
 -------------
 
-.. list-table::
+.. list-table:: Whole circuit, from make crossings at e7c069b
    :header-rows: 1
 
    * - Figure
