@@ -126,6 +126,8 @@ def check_latchup(flat):
     pwell_block = flat.region(PWELL_BLOCK, "PWell:block")
 
     # derive the wells and diffusions as the kit's deck does
+    # The deck also cuts a 1 nm ring at the DigiSub outline out of PWell. It moves no
+    # distance here, so it is left out.
     pwell = db.Region(flat.top.bbox()) - pwell_block - nwell
     nplus = (activ - (psd + nsd_block)) & pwell
     ties = activ & psd & pwell
