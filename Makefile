@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup run test unit signoff pending mismatch-trim clean
+.PHONY: all setup run test unit rules signoff crossings mismatch-trim pending clean
 
 all: test
 
@@ -20,13 +20,21 @@ run: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# check LU.b and the wide-metal spacing on the drawn core
+rules: setup
+	$(PYTHON) layout/check_rules.py build/gds/trimosc_core.gds trimosc_core
+
 signoff: setup
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit rules signoff
+
+# run the block benches once at the corner crossings, outside CI (about 25 CPU-minutes)
+crossings: setup
+	bash crossings/run.sh
 
 # run the trim search on 16 fixed-seed mismatch samples at typical, outside CI
 mismatch-trim: setup
