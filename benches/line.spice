@@ -53,7 +53,7 @@ foreach stage 0 1 2 3
     alter @et2[gain] = b2
     alter @et1[gain] = b1
     alter @et0[gain] = b0
-    let tfrom = time[length(time)-1] + 10u
+    let tfrom = time[length(time)-1] + 30u
   end
   if $stage > 1 | ($same_temp = 0 & $stage = 1)
     if $stage = 1

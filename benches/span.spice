@@ -36,9 +36,9 @@ meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
 meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
 let freq_code0_khz = 2/(tb-ta)/1000
 
-* step to code 127 and measure two periods from 10 us later
-* The ramp mirror settles within a few microseconds, and the first measured period
-* starts after the step, so 10 us is enough.
+* step to code 127 and measure two periods from 30 us later
+* The step from code 0 to 127 leaves the first period 0.13% short at fast and settles
+* with a time constant of about 10 us.
 alter @et6[gain] = 1
 alter @et5[gain] = 1
 alter @et4[gain] = 1
@@ -46,7 +46,7 @@ alter @et3[gain] = 1
 alter @et2[gain] = 1
 alter @et1[gain] = 1
 alter @et0[gain] = 1
-let tfrom = time[length(time)-1] + 10u
+let tfrom = time[length(time)-1] + 30u
 let stop_at = tfrom + 40u
 let tries = 0
 while tries < 60

@@ -9,8 +9,8 @@ let k = 0
 
 * trial k waits for its rising edges after tfrom, then measures
 * The first trial starts 130 us after the supply ramp and measures two periods. Each
-* later trial starts 10 us after its code is set, which the ramp mirror needs, and
-* measures one period, which starts after the code was set.
+* later trial waits 30 us after its code is set, because a large code step settles with
+* a time constant of about 10 us at fast, and measures one period.
 * The final code is measured over two periods.
 let tfrom = 130u
 let stop_at = 170u
@@ -70,7 +70,7 @@ while k < 8
   else
     echo "trim_final code $&code freq_hz $&freq"
   end
-  let tfrom = time[length(time)-1] + 10u
+  let tfrom = time[length(time)-1] + 30u
   let stop_at = tfrom + 30u
   let k = k + 1
 end

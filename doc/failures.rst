@@ -198,10 +198,11 @@ measured two periods 20 us after each step. The bias then takes about 100 us to 
 settled change of only +0.05%, so the stepped bench read nearly twice the true line sensitivity. The drift bench
 at fast, which stepped to 1.32 V before its 27 C figure, read -0.42% where a fresh run gives -0.40%. Each supply
 and temperature point now starts from its own supply ramp and is measured over two periods from 130 us, where
-the period is within 0.01% of its final value at every corner. Only the code is changed within a run, which
-settles in a few microseconds (a one-period figure 10 us after a code change agreed with a two-period one to
-0.001% in the trim bench). Runs: a development deck at tt with the supply stepped at 200 us, bench ``drift``
-at fast, and bench ``trim`` at tt.
+the period is within 0.01% of its final value at every corner. Only the code is changed within a run. A code
+step settles faster, but not at once: after a step from code 0 to 127 at fast the first period ran 0.13% short
+and the third 0.007%, a time constant of about 10 us, so every bench waits 30 us after a code change before it
+measures. Runs: development decks at tt with the supply stepped at 200 us and at fast with the code stepped at
+200 us, and bench ``drift`` at fast.
 
 Ramp node leakage at the fast corner on a low supply
 ----------------------------------------------------
