@@ -2,8 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all setup run test unit signoff pending clean
+.PHONY: all setup run test unit signoff pending clean layout layout-png
 
 all: test
 
@@ -20,7 +21,15 @@ run: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# draw the core with the kit's PCells; the interpreter must have the klayout module
+layout:
+	$(PYTHON_EXE) layout/trimosc_core.py
+
+# plot the drawn core for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -8,23 +8,57 @@ XC1B c1 VSS cap_cmim w=25.8u l=25.8u
 XC2A c2 VSS cap_cmim w=25.8u l=25.8u
 XC2B c2 VSS cap_cmim w=25.8u l=25.8u
 
-* threshold resistor, 16 meander legs of 232 kOhm, 3.75 MOhm with I_thr = 80 nA gives 0.30 V
-XR1 vref r1 VSS rppd w=0.5u l=461u b=0
-XR2 r1 r2 VSS rppd w=0.5u l=461u b=0
-XR3 r2 r3 VSS rppd w=0.5u l=461u b=0
-XR4 r3 r4 VSS rppd w=0.5u l=461u b=0
-XR5 r4 r5 VSS rppd w=0.5u l=461u b=0
-XR6 r5 r6 VSS rppd w=0.5u l=461u b=0
-XR7 r6 r7 VSS rppd w=0.5u l=461u b=0
-XR8 r7 r8 VSS rppd w=0.5u l=461u b=0
-XR9 r8 r9 VSS rppd w=0.5u l=461u b=0
-XR10 r9 r10 VSS rppd w=0.5u l=461u b=0
-XR11 r10 r11 VSS rppd w=0.5u l=461u b=0
-XR12 r11 r12 VSS rppd w=0.5u l=461u b=0
-XR13 r12 r13 VSS rppd w=0.5u l=461u b=0
-XR14 r13 r14 VSS rppd w=0.5u l=461u b=0
-XR15 r14 r15 VSS rppd w=0.5u l=461u b=0
-XR16 r15 VSS VSS rppd w=0.5u l=461u b=0
+* threshold resistor, 48 legs of 78.0 kOhm, 3.75 MOhm with I_thr = 80 nA gives 0.30 V
+* Each leg is 0.19 um shorter than a third of 461 um, which makes up for the
+* contact heads that a 16-leg string of the same length would not have.
+XR1 vref r1 VSS rppd w=0.5u l=153.48u b=0
+XR2 r1 r2 VSS rppd w=0.5u l=153.48u b=0
+XR3 r2 r3 VSS rppd w=0.5u l=153.48u b=0
+XR4 r3 r4 VSS rppd w=0.5u l=153.48u b=0
+XR5 r4 r5 VSS rppd w=0.5u l=153.48u b=0
+XR6 r5 r6 VSS rppd w=0.5u l=153.48u b=0
+XR7 r6 r7 VSS rppd w=0.5u l=153.48u b=0
+XR8 r7 r8 VSS rppd w=0.5u l=153.48u b=0
+XR9 r8 r9 VSS rppd w=0.5u l=153.48u b=0
+XR10 r9 r10 VSS rppd w=0.5u l=153.48u b=0
+XR11 r10 r11 VSS rppd w=0.5u l=153.48u b=0
+XR12 r11 r12 VSS rppd w=0.5u l=153.48u b=0
+XR13 r12 r13 VSS rppd w=0.5u l=153.48u b=0
+XR14 r13 r14 VSS rppd w=0.5u l=153.48u b=0
+XR15 r14 r15 VSS rppd w=0.5u l=153.48u b=0
+XR16 r15 r16 VSS rppd w=0.5u l=153.48u b=0
+XR17 r16 r17 VSS rppd w=0.5u l=153.48u b=0
+XR18 r17 r18 VSS rppd w=0.5u l=153.48u b=0
+XR19 r18 r19 VSS rppd w=0.5u l=153.48u b=0
+XR20 r19 r20 VSS rppd w=0.5u l=153.48u b=0
+XR21 r20 r21 VSS rppd w=0.5u l=153.48u b=0
+XR22 r21 r22 VSS rppd w=0.5u l=153.48u b=0
+XR23 r22 r23 VSS rppd w=0.5u l=153.48u b=0
+XR24 r23 r24 VSS rppd w=0.5u l=153.48u b=0
+XR25 r24 r25 VSS rppd w=0.5u l=153.48u b=0
+XR26 r25 r26 VSS rppd w=0.5u l=153.48u b=0
+XR27 r26 r27 VSS rppd w=0.5u l=153.48u b=0
+XR28 r27 r28 VSS rppd w=0.5u l=153.48u b=0
+XR29 r28 r29 VSS rppd w=0.5u l=153.48u b=0
+XR30 r29 r30 VSS rppd w=0.5u l=153.48u b=0
+XR31 r30 r31 VSS rppd w=0.5u l=153.48u b=0
+XR32 r31 r32 VSS rppd w=0.5u l=153.48u b=0
+XR33 r32 r33 VSS rppd w=0.5u l=153.48u b=0
+XR34 r33 r34 VSS rppd w=0.5u l=153.48u b=0
+XR35 r34 r35 VSS rppd w=0.5u l=153.48u b=0
+XR36 r35 r36 VSS rppd w=0.5u l=153.48u b=0
+XR37 r36 r37 VSS rppd w=0.5u l=153.48u b=0
+XR38 r37 r38 VSS rppd w=0.5u l=153.48u b=0
+XR39 r38 r39 VSS rppd w=0.5u l=153.48u b=0
+XR40 r39 r40 VSS rppd w=0.5u l=153.48u b=0
+XR41 r40 r41 VSS rppd w=0.5u l=153.48u b=0
+XR42 r41 r42 VSS rppd w=0.5u l=153.48u b=0
+XR43 r42 r43 VSS rppd w=0.5u l=153.48u b=0
+XR44 r43 r44 VSS rppd w=0.5u l=153.48u b=0
+XR45 r44 r45 VSS rppd w=0.5u l=153.48u b=0
+XR46 r45 r46 VSS rppd w=0.5u l=153.48u b=0
+XR47 r46 r47 VSS rppd w=0.5u l=153.48u b=0
+XR48 r47 VSS VSS rppd w=0.5u l=153.48u b=0
 
 * Vref filter, 7.5 us with R, two more units of the array
 XCF1 vref VSS cap_cmim w=25.8u l=25.8u
@@ -63,14 +97,5 @@ XW4C w4b sw_b inn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 
 * comparator
 XCMP VDD VSS inp inn i_comp comp_out trimosc_comp
-
-* estimated wire loads
-XCW1 ramp VSS cparasitic c=10f
-XCW2 c1 VSS cparasitic c=6f
-XCW3 c2 VSS cparasitic c=6f
-XCW4 vref VSS cparasitic c=10f
-XCW5 inp VSS cparasitic c=3f
-XCW6 inn VSS cparasitic c=3f
-XCW7 comp_out VSS cparasitic c=3f
 
 .ends trimosc_core
