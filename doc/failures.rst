@@ -150,3 +150,36 @@ The first start-up bench took settling against the final current. A reference th
 current near zero and so settled at once. The bench now reports the run length (200 us or 1300 us) when the
 final I_thr is below a quarter of its design value, so the planted start-up fault fails its row. Runs: bench
 ``bias_startup`` with the start-up leg removed, at tt and slow.
+
+Implant gaps between resistor legs
+----------------------------------
+
+The first drawing placed the rppd legs at a 1 um pitch as separate PCells. Each leg carries its own pSD, EXTBlock
+and SalBlock, and the gaps between them (0.1 to 0.14 um) broke pSD.b, EXTB.b, EXTB.c and Sal.b, with several
+hundred markers. The three layers are now drawn as one fill over all 50 legs, which keeps the pitch and leaves the
+legs' bodies and contacts as the PCell draws them. Runs: ``signoff run signoff/trimosc_core.toml --only drc`` on
+the first drawing.
+
+Comparator slowed by its own wiring
+-----------------------------------
+
+The first drawing wired every comparator net on parallel Metal2 tracks in four channels joined by Metal3 risers
+at one end of the rows. The extracted core oscillated at 28.92 kHz at typical against 34.03 kHz on the schematic,
+and each trip lay 49 mV beyond Vref, because the slow nodes of the output chain coupled to each other along their
+tracks (28.6 fF between drive and drive2, 22.1 fF between buffer and drive, 15.0 fF between comp_out and
+drive2). The comparator is now drawn as a PMOS row and an NMOS row that face one shared channel, each inverter's
+devices above each other, with the tracks packed into that channel and no riser inside the comparator. Buffer,
+drive and drive2 now carry 3 to 4 fF in all, and the trip lies 9 to 10 mV beyond Vref (4.7 mV on the schematic).
+Runs: bench ``period`` at tt on each extracted drawing.
+
+Vref coupled to the ramping nodes
+---------------------------------
+
+With the filter units in the middle row of the capacitor array and their lanes beside the C1 and C2 lanes, the
+extracted Vref node coupled 4.2 fF to c1, 3.4 fF to c2, 1.6 fF to ramp and 1.2 fF to inp. Each ramp then lifted
+Vref before its decision, and ``vref_trip_error_pct`` read 0.139% at typical against its limit of 0.1%. The filter
+units are now two corner units of the dummy ring, which face C1 and C2 only across a corner, the threshold resistor
+is placed on the array's far side from the switch lanes, and the Vref track lies at the outer edge of the switch
+channel beside VSS, with each comparator input beside only VSS or its own capacitor. Every coupling from Vref to a
+ramping node is now below 0.25 fF, and the row reads 0.085% (0.027% on the schematic). Runs: bench ``period`` at
+tt on each extracted drawing, and with ``--schematic``.

@@ -37,5 +37,5 @@ while not layer.at_end():
     layer.next()
 
 PNG.parent.mkdir(parents=True, exist_ok=True)
-view.save_image(str(PNG), 900, 1040)
+view.save_image(str(PNG), 1000, 880)
 print(f"wrote {PNG} ({PNG.stat().st_size // 1024} kB)")

@@ -78,9 +78,55 @@ it, and this budget is on the pending list. The whole CI run took 23 minutes on 
 | line | 369 s | bias_startup | 3 s |
 | startup | 556 s | jitter (at 869f573) | 21 s |
 
+## Drawn core
+
+The core (the two timing capacitors, the Vref filter, the threshold resistor, the switches and the comparator) is
+drawn by `layout/trimosc_core.py` from the PDK's own PCells, and `make layout` writes it to
+`build/gds/trimosc_core.gds`. It measures 177 x 156 um.
+
+![Drawn core](doc/layout_core.png)
+
+The capacitors are 1 pF cap_cmim units of 25.8 x 25.8 um in one orientation. C1 and C2 (two units each) form a
+common-centroid square inside a ring of dummy units whose plates are tied to VSS, and the two Vref filter units
+take two corners of that ring. Every unit has the same top-plate stub, and the lanes of C1 and C2 are mirror
+images of each other. The threshold resistor is 48 rppd legs of 0.5 x 153.48 um with a dummy leg at each end,
+placed beside the array. The comparator is drawn as a PMOS row and an NMOS row facing one shared wiring channel,
+with its input pair and its mirror drawn ABBA between dummies, and the switches form one row of series stacks
+whose C1 half mirrors its C2 half.
+
+Two schematic changes came with the drawing. The resistor string went from 16 legs of 461 um to 48 legs of
+153.48 um, which changes its resistance by -0.002% at 27 C and by less than 0.008% over 0 to 70 C (a direct
+ngspice comparison of both strings at typical, run outside the sign-off). The input pair and the mirror are now two
+half-width devices each, which moved the comparator delay at typical from 239.5 ns to 249.8 ns and its supply
+shift from 0.94 ns to 0.38 ns (`signoff sim signoff/trimosc.toml comp_delay --corner tt` before and after).
+
+`signoff run signoff/trimosc_core.toml` ends in SIGNOFF PASS: no DRC violation, an LVS match of 105 devices and
+12 ports, and the core's leakage rows on the extracted netlist at all three corners.
+
+| Row on the extracted core | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Net leakage on the ramping capacitor | within ±40 pA | -8.7 pA | -1.6 pA | -3.7 pA |
+| Net leakage on Vref | within ±40 pA | -1.5 pA | -0.2 pA | 12.7 pA |
+
+The whole-circuit benches of `signoff/trimosc.toml` now simulate this extracted core. The runs below were made
+with `signoff sim signoff/trimosc.toml BENCH --corner C --samples 0` on the drawing as committed, against the
+schematic without its former wire loads (`--schematic`).
+
+| Figure | Extracted core | Schematic |
+|---|---|---|
+| Frequency at code 64, tt | 33.13 kHz | 34.32 kHz |
+| Trip beyond Vref after chopping, tt | 9.38 mV | 4.74 mV |
+| Vref at the decisions against its mean, tt (limit ±0.1%) | 0.085% | 0.027% |
+| Frequency at code 127, slow (limit at least 36.0 kHz) | 36.47 kHz | |
+
+The extracted core runs 3.5% slow at typical. About half of it is the wiring and plate-edge capacitance on C1 and
+C2 (36 fF each), and the rest is the comparator's longer delay. Code 127 at the slow corner keeps only 1.3% of
+margin over its row.
+
 ## Known limitations
 
-- Every figure is from the schematic. The core is not drawn yet, so drift is not yet judged on the extracted core.
+- The results table above is from the schematic with estimated wire loads. Drift, line, trim and start-up have
+  not been run on the extracted core yet.
 - The timed real-number model, the trim logic and its flow are not built, so their rows are open.
 - The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
   i_dacref, because the DC operating point of the self-biased reference with the DAC is not unique. The
@@ -109,6 +155,8 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 | `make run` | simulates the oscillator at typical, runs the seven-step trim search on the transistors and prints the code and frequency |
 | `make test` | runs the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make pending` | prints the rows and parts that are not met or not built yet |
+| `make layout` | draws the core into `build/gds/trimosc_core.gds` (needs `$PYTHON_EXE` with the klayout module); `make test` runs it first |
+| `make layout-png` | draws the core and plots it to `doc/layout_core.png` |
 
 Both commands install what they need (pytest) on a fresh machine.
 
@@ -119,9 +167,10 @@ Both commands install what they need (pytest) on a fresh machine.
 | `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
 | `benches/` | ngspice decks, one per figure group |
 | `scripts/` | the trim search command bench and the clock measurements, with tests in `tests/` |
-| `tests/faults/` | the planted circuit fault, a patch that the sign-off applies to a copy |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met so far |
+| `layout/` | the core's KLayout script and its plot script |
+| `tests/faults/` | the planted circuit and layout faults, patches that the sign-off applies to a copy |
+| `signoff/` | the sign-off configurations (the whole oscillator, and the drawn core alone), the locked limits and the pending list |
+| `doc/` | the design review table, the design failures met so far and the core's layout plot, which `make layout-png` writes |
 
 ## Ports
 
