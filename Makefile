@@ -2,8 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all setup run test unit rules signoff crossings mismatch-trim pending clean
+.PHONY: all setup run test unit layout layout-png rules signoff crossings mismatch-trim pending clean
 
 all: test
 
@@ -20,11 +21,19 @@ run: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# draw the core with the kit's PCells; the interpreter must have the klayout module
+layout:
+	$(PYTHON_EXE) layout/trimosc_core.py
+
+# plot the drawn core for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
 # check LU.b and the wide-metal spacing on the drawn core
-rules: setup
+rules: setup layout
 	$(PYTHON) layout/check_rules.py build/gds/trimosc_core.gds trimosc_core
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
