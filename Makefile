@@ -11,6 +11,7 @@ all: test
 # install the Python test runner where it is missing
 setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q klayout
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
@@ -22,7 +23,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # draw the core with the kit's PCells; the interpreter must have the klayout module
-layout:
+layout: setup
 	$(PYTHON_EXE) layout/trimosc_core.py
 
 # plot the drawn core for the docs

@@ -47,6 +47,11 @@ meas tran vb find trip_b when v(xdut.comp_out)=$&vh fall=1 td=$&tfrom
 let offset_raw_mv = 1000*(va-vb)/2
 let offset_residual_mv = 1000*(va+vb)/2
 
+* take the comparator's delay from C1 crossing Vref to its rising edge
+meas tran tcross when trip_a=0 rise=1 td=$&tfrom
+meas tran tdecide when v(xdut.comp_out)=$&vh rise=1 td=$&tcross
+let comp_td_ns = 1e9*(tdecide - tcross)
+
 * take the largest Vref kick within 2 us of the comparator's rising edge
 meas tran te when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
 let te2 = te + 2u
@@ -78,6 +83,7 @@ echo "offset_raw_mv = $&offset_raw_mv"
 echo "offset_residual_mv = $&offset_residual_mv"
 echo "power_uw = $&power_uw"
 echo "vref_kick_mv = $&kick_mv"
+echo "comp_td_ns = $&comp_td_ns"
 echo "vref_trip_error_pct = $&vref_trip_error_pct"
 .endc
 .end

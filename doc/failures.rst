@@ -245,6 +245,19 @@ devices above each other, with the tracks packed into that channel and no riser 
 drive and drive2 now carry 3 to 4 fF in all, and the trip lies 9 to 10 mV beyond Vref (4.7 mV on the schematic).
 Runs: bench ``period`` at tt on each extracted drawing.
 
+Comparator delay and line sensitivity on the drawn core
+-------------------------------------------------------
+
+The comparator's delay from the crossing to its rising edge is 459.5 ns on the drawn core at typical, against
+226.7 ns on the schematic, because the wiring adds 3 to 8 fF on nodes that carry 20 to 75 nA (tail 8.5 fF,
+mirror 7.0 fF, stage1 5.7 fF, stage2 4.6 fF). At the slow corner the delay of both decisions falls with the
+supply, by 13.5 ns and 26 ns between 1.08 and 1.32 V, and most of that fall is already complete at stage2, so it
+comes from the first stage. The line sensitivity at slow rose from 0.739%/V on the schematic to 1.094%/V, over
+its 1%/V row. This is not mended yet. The fix is a first stage whose tail current does not follow the supply,
+and less wiring on its nodes, which changes the drawn core, so both rows are on the pending list. Runs: benches
+``period`` at tt with and without ``--schematic``, ``line`` at tt, slow and fast, and development decks at slow
+that probed the comparator's nodes at 1.08 and 1.32 V.
+
 Vref coupled to the ramping nodes
 ---------------------------------
 
