@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and the architecture was changed for each finding below.
-A second reading of the plan raised three more cases, listed after the table. The last column names the bench
+A second reading of the plan raised three more cases, listed after the table, and a review of the changed plan
+raised findings 9 to 13. The last column names the bench
 or row that covers each case now, or the part of the plan that will cover it once that part is built. The rows
 named here are in ``signoff/trimosc.toml``, and those not built yet are in ``signoff/pending``.
 
@@ -52,7 +53,9 @@ Findings of the first review
        7 ns in the phase generator). The comparator's second stage is read by an NMOS threshold
        stage and a current-starved inverter, whose trips do not move with supply.
      - ``comp_delay`` and ``phase_delay`` print t_d at 1.08 and 1.32 V (rows ``comp_td_shift`` and
-       ``phase_td_shift``), and the ``line_sensitivity`` row.
+       ``phase_td_shift``), also at the corner crossings (``make crossings``). ``period`` prints the
+       comparator's delay in the whole circuit on the drawn core (row ``comp_td_core``), and the
+       ``line_sensitivity`` row judges the result. Both miss on the drawn core and are on the pending list.
    * - 5
      - With the keep rule count <= 1027, a model 0.25% low near code 56 still meets its own row but makes the
        search return a code that runs +0.62 to +0.69% fast on transistors.
@@ -67,7 +70,10 @@ Findings of the first review
      - The reset switches are three minimum-length devices in series (a longer device leaks more in this
        kit), as are the input swap switches, and the net leakage on the ramp and Vref nodes must stay under
        40 pA at fast, 70 C.
-     - ``core_leak`` at the fast corner (rows ``leak_ramp`` and ``leak_vref``), and the ``drift`` row.
+     - ``core_leak`` at the fast corner (rows ``leak_ramp`` and ``leak_vref``), and on the extracted core at
+       every corner in ``signoff/trimosc_core.toml``. The ``drift`` row on the extracted core. ``make
+       crossings`` runs ``core_leak`` at the corner crossings, where ff, bcs and 70 C on a 1.08 V supply misses
+       the budget (on the pending list).
    * - 7
      - With the oscillator stopped no window closes, every trial is kept, and the search reports code 127 as
        done. An oscillator that stops mid-search reuses its last count.
@@ -81,8 +87,7 @@ Findings of the first review
      - serious
      - Each DAC bit is one device whose width is its weight, codes are stepped within one transient, and the
        search alters and resumes one transient. Every deck states its maximum step and reltol.
-     - The CPU time of every bench at typical is in the README, with the first full transient against its
-       40 s budget.
+     - The CPU time of every bench and the CI run's wall time are in the README.
 
 Cases of the second reading
 ---------------------------
@@ -168,3 +173,7 @@ working by hand from the first cut's figures.
      - Every mismatch sample must keep its DNL between -1 and +0.5 LSB at typical.
      - ``dac`` on 16 samples at typical (rows ``dac_dnl_high_mismatch`` and ``dac_dnl_low_mismatch``), and
        ``make mismatch-trim``, whose result is in the README.
+
+Beside these findings, the self-biased reference's loop is shown stable at every corner by ``bias_loop`` (row
+``bias_loop_gain``, peak loop gain at most 0.8), and its recovery from disturbed states by ``bias_states``
+(rows ``bias_states``, ``bias_states_ramp`` and ``bias_dip``, the last on the pending list).
