@@ -54,16 +54,19 @@ o("")
 
 # reference core
 o("* beta multiplier core")
-o("* M2 is four fingers of M1, so the drop across the four 1.58 MOhm rppd legs is n*UT*ln(4)")
+o("* M2 is four fingers of M1, so the drop across the four 1.36 MOhm rppd legs is n*UT*ln(4)")
 o("* at about 8 nA.")
 o("* The drop is PTAT over rppd, so I_thr times the core's rppd gives a PTAT Vref at every res corner.")
 o(mos("XM1", "nc", "nc", "VSS", "VSS", N, 0.5 * u, 10 * u))
-o(mos("XM2", "na", "nc", "rs0", "VSS", N, 2 * u, 10 * u, 4))
+o("* XM2C holds M2's drain against the supply. Without it M2's drain follows VDD, and DIBL moves")
+o("* every current by 5% between 1.08 and 1.32 V at slow, which the comparator's delay follows.")
+o(mos("XM2", "m2d", "nc", "rs0", "VSS", N, 2 * u, 10 * u, 4))
+o(mos("XM2C", "na", "vcn", "m2d", "VSS", N, 2 * u, 2 * u, 4))
 o(mos("XM3", "na", "na", "VDD", "VDD", PL, 1 * u, 10 * u))
 o(mos("XM4", "nc", "na", "VDD", "VDD", PL, 1 * u, 10 * u))
 for k in range(4):
     end = "VSS" if k == 3 else f"rs{k+1}"
-    o(f"XRS{k+1} rs{k} {end} VSS rppd w=0.5u l=3035u b=0")
+    o(f"XRS{k+1} rs{k} {end} VSS rppd w=0.5u l=2621u b=0")
 o("")
 
 # start-up leg
@@ -72,9 +75,11 @@ o("* With the core off, XS2 leaks more than XS1, so su stays low and XS3 feeds t
 o("* Once running, XS1 (about 8 nA) overpowers XS2 (under 1 nA), su sits at VDD and XS3 is off.")
 o("* XS2 senses the master line and not nc, because XS3's own current raises nc.")
 o("* XCS holds su low while the supply ramps.")
+o("* XS4 lifts the cascode line as well, because XM2C keeps the core off while vcn is at ground.")
 o(mos("XS1", "su", "na", "VDD", "VDD", PL, 1 * u, 10 * u))
 out += stack("XS2", "su", "nm", "VSS", "VSS", N, 0.15 * u, 10 * u, 1, 4)
 o(mos("XS3", "nc", "su", "VDD", "VDD", PL, 0.15 * u, 2 * u))
+o(mos("XS4", "vcn", "su", "VDD", "VDD", PL, 0.15 * u, 2 * u))
 o("XCS su VSS cap_cmim w=5u l=5u")
 o("")
 

@@ -4,29 +4,34 @@
 .subckt trimosc_bias VDD VSS ramp_in ramp i_thr i_comp i_dacref
 
 * beta multiplier core
-* M2 is four fingers of M1, so the drop across the four 1.58 MOhm rppd legs is n*UT*ln(4)
+* M2 is four fingers of M1, so the drop across the four 1.36 MOhm rppd legs is n*UT*ln(4)
 * at about 8 nA.
 * The drop is PTAT over rppd, so I_thr times the core's rppd gives a PTAT Vref at every res corner.
 XM1 nc nc VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM2 na nc rs0 VSS sg13_lv_nmos w=2u l=10u ng=4 as=0.51p ad=0.51p ps=5.04u pd=5.04u
+* XM2C holds M2's drain against the supply. Without it M2's drain follows VDD, and DIBL moves
+* every current by 5% between 1.08 and 1.32 V at slow, which the comparator's delay follows.
+XM2 m2d nc rs0 VSS sg13_lv_nmos w=2u l=10u ng=4 as=0.51p ad=0.51p ps=5.04u pd=5.04u
+XM2C na vcn m2d VSS sg13_lv_nmos w=2u l=2u ng=4 as=0.51p ad=0.51p ps=5.04u pd=5.04u
 XM3 na na VDD VDD sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 nc na VDD VDD sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRS1 rs0 rs1 VSS rppd w=0.5u l=3035u b=0
-XRS2 rs1 rs2 VSS rppd w=0.5u l=3035u b=0
-XRS3 rs2 rs3 VSS rppd w=0.5u l=3035u b=0
-XRS4 rs3 VSS VSS rppd w=0.5u l=3035u b=0
+XRS1 rs0 rs1 VSS rppd w=0.5u l=2621u b=0
+XRS2 rs1 rs2 VSS rppd w=0.5u l=2621u b=0
+XRS3 rs2 rs3 VSS rppd w=0.5u l=2621u b=0
+XRS4 rs3 VSS VSS rppd w=0.5u l=2621u b=0
 
 * start-up leg
 * With the core off, XS2 leaks more than XS1, so su stays low and XS3 feeds the M1 diode.
 * Once running, XS1 (about 8 nA) overpowers XS2 (under 1 nA), su sits at VDD and XS3 is off.
 * XS2 senses the master line and not nc, because XS3's own current raises nc.
 * XCS holds su low while the supply ramps.
+* XS4 lifts the cascode line as well, because XM2C keeps the core off while vcn is at ground.
 XS1 su na VDD VDD sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS21 su nm xs2_1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS22 xs2_1 nm xs2_2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS23 xs2_2 nm xs2_3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS24 xs2_3 nm VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS3 nc su VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS4 vcn su VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCS su VSS cap_cmim w=5u l=5u
 
 * NMOS master diode, 10 nA
