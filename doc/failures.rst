@@ -250,13 +250,21 @@ Comparator delay and line sensitivity on the drawn core
 
 The comparator's delay from the crossing to its rising edge is 459.5 ns on the drawn core at typical, against
 226.7 ns on the schematic, because the wiring adds 3 to 8 fF on nodes that carry 20 to 75 nA (tail 8.5 fF,
-mirror 7.0 fF, stage1 5.7 fF, stage2 4.6 fF). At the slow corner the delay of both decisions falls with the
-supply, by 13.5 ns and 26 ns between 1.08 and 1.32 V, and most of that fall is already complete at stage2, so it
-comes from the first stage. The line sensitivity at slow rose from 0.739%/V on the schematic to 1.094%/V, over
-its 1%/V row. This is not mended yet. The fix is a first stage whose tail current does not follow the supply,
-and less wiring on its nodes, which changes the drawn core, so both rows are on the pending list. Runs: benches
-``period`` at tt with and without ``--schematic``, ``line`` at tt, slow and fast, and development decks at slow
-that probed the comparator's nodes at 1.08 and 1.32 V.
+mirror 7.0 fF, stage1 5.7 fF, stage2 4.6 fF). At the slow corner the delay of the two decisions fell by 13.5 ns
+and 26 ns between 1.08 and 1.32 V, and the line sensitivity rose from 0.713%/V on the schematic to 1.094%/V,
+over its 1%/V row. The comparator alone, on a fixed 25 nA bias and with the extracted loads added, moved by
+only 2 to 5 ns. The cause was the reference: every bias current rose by 5.3% from 1.08 to 1.32 V at slow (4.6%
+at typical), because the drain of the beta multiplier's M2 followed the supply and DIBL changed its current.
+The ratio of the currents, which sets the period, moved by only 0.03%, so the schematic hid it, but the
+comparator's delay follows the absolute current. A cascode on M2 (XM2C, gate on the cascode line vcn) brings the
+change to 0.58% at slow, 0.53% at typical and 0.86% at fast. The core's resistor was shortened from 3035 um to
+2621 um a leg to keep I_thr at 79 nA at typical, and a second start-up injector (XS4) lifts vcn, because XM2C
+holds the core off while vcn is at ground. Self-cascoded core devices were tried first and reached only 4.2%.
+The line sensitivity on the drawn core is now 0.59%/V at slow, 0.14%/V at typical and 0.23%/V at fast. The
+delay itself stays over its 300 ns row and is on the pending list. Runs: benches ``period`` at tt with and
+without ``--schematic``, ``line`` at tt, slow and fast before and after the change, development decks at slow
+that probed the comparator's nodes at 1.08 and 1.32 V, a development deck of the comparator alone, and a
+development deck of the reference with the DAC whose supply ramped from 1.08 to 1.32 V over 400 us.
 
 Vref coupled to the ramping nodes
 ---------------------------------
