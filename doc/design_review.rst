@@ -54,8 +54,8 @@ Findings of the first review
        stage and a current-starved inverter, whose trips do not move with supply.
      - ``comp_delay`` and ``phase_delay`` print t_d at 1.08 and 1.32 V (rows ``comp_td_shift`` and
        ``phase_td_shift``), also at the corner crossings (``make crossings``). ``period`` prints the
-       comparator's delay in the whole circuit on the drawn core (row ``comp_td_core``), and the
-       ``line_sensitivity`` row judges the result. Both miss on the drawn core and are on the pending list.
+       comparator's delay in the whole circuit on the drawn core (row ``comp_td_core``, over its 300 ns and on
+       the pending list), and the ``line_sensitivity`` row judges the result.
    * - 5
      - With the keep rule count <= 1027, a model 0.25% low near code 56 still meets its own row but makes the
        search return a code that runs +0.62 to +0.69% fast on transistors.
