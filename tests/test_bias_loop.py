@@ -93,7 +93,7 @@ def test_cut_moves_only_the_gate_of_the_break_device():
     probed = bias_loop.probed_copy(netlist)
     assert probed.splitlines()[0].endswith(" i_dacref nc loop_gate")
     cut = [line for line in probed.splitlines() if line.split()[:1] == ["XM2"]]
-    assert cut[0].split()[1:4] == ["na", "loop_gate", "rs0"]
+    assert cut[0].split()[1:4] == ["m2d", "loop_gate", "rs0"]
     assert probed.count("loop_gate") == 2
     assert len(probed.splitlines()) == len(netlist.splitlines()) - 3
 
