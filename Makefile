@@ -43,7 +43,7 @@ signoff: setup layout
 test: unit rules signoff
 
 # run the block benches once at the corner crossings, outside CI (about 25 CPU-minutes)
-crossings: setup
+crossings: setup layout
 	bash crossings/run.sh
 
 # run the trim search on 16 fixed-seed mismatch samples at typical, outside CI
