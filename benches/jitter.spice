@@ -54,7 +54,7 @@ xload load_y comp_out vdd 0 sg13g2_inv_1
 * nodesets are the settled values of a 300 us transient at typical, where the row is judged.
 .nodeset v(xbias.na)=0.868 v(xbias.nc)=0.172 v(xbias.nm)=0.132 v(xbias.pm)=0.887
 .nodeset v(xbias.vcn)=0.370 v(xbias.vcp)=0.551 v(xbias.gn1)=0.211 v(xbias.gp1)=0.891
-.nodeset v(xbias.su)=1.198 v(ramp_in)=0.887 v(i_dacref)=0.955 v(i_comp)=0.882 v(vref)=0.299
+.nodeset v(xbias.su)=1.198 v(xbias.m2d)=0.241 v(ramp_in)=0.887 v(i_dacref)=0.955 v(i_comp)=0.882 v(vref)=0.297
 
 .control
 set num_threads=1
