@@ -57,6 +57,138 @@ crossings (``ss_low_rc`` and ``ff_high_rc``), where R·C moves against the trans
 Every figure below is from the schematic with estimated wire loads, from one run of ``make crossings`` at
 commit e7c069b, which each table names. The run took about 21 CPU-minutes and 13 minutes of wall time.
 
+Results on the drawn core
+-------------------------
+
+The table below is from ``make crossings`` at commit 2e21dac, with the core simulated as its extracted layout and
+the reference's M2 cascoded. Its two ``span`` runs stopped there, because the configuration did not yet list the
+edge poll of the shortened span bench as a measure that may fail. They were repeated with ``signoff sim
+crossings/trimosc_crossings.toml span --corner C`` once that was added. The run took about 25 minutes of wall time.
+
+.. list-table:: Every block, from make crossings at 2e21dac, on the drawn core
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_low_rc
+     - ff_high_rc
+     - sf
+     - fs
+   * - Reference start-up (``bias_startup``)
+     - at most 100 us
+     - 29.8 us
+     - 3.1 us
+     - 9.5 us
+     - 34.9 us
+     - 42.2 us
+     - 26.1 us
+   * - Comparator delay (``comp_td``)
+     - at most 300 ns
+     - 283 ns
+     - 204 ns
+     - 283 ns
+     - 204 ns
+     - 265 ns
+     - 232 ns
+   * - Comparator delay change (``comp_td_shift``)
+     - at most 8 ns
+     - 1.79 ns
+     - 8.20 ns
+     - 1.75 ns
+     - 8.23 ns
+     - 0.58 ns
+     - 0.67 ns
+   * - Phase delay at 1.32 V (``phase_td``)
+     - at most 150 ns
+     - 86 ns
+     - 73 ns
+     - 64 ns
+     - 98 ns
+     - 73 ns
+     - 85 ns
+   * - Phase delay change (``phase_td_shift``)
+     - at most 7 ns
+     - 3.68 ns
+     - 2.05 ns
+     - 3.33 ns
+     - 2.44 ns
+     - 1.37 ns
+     - 3.59 ns
+   * - Switch overlap (``phase_overlap``)
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
+   * - Reset hold (``phase_reset_hold``)
+     - at least 50 ns
+     - 79 ns
+     - 66 ns
+     - 57 ns
+     - 91 ns
+     - 67 ns
+     - 78 ns
+   * - DAC 63-to-64 step
+     - stretch, 0.5 to 1.5 LSB
+     - 1.00
+     - 1.02
+     - 1.00
+     - 1.02
+     - 1.00
+     - 1.00
+   * - DAC DNL
+     - stretch, 0.5 LSB
+     - 0.019
+     - 0.022
+     - 0.019
+     - 0.037
+     - 0.030
+     - 0.028
+   * - Ramp node leakage (``leak_ramp``)
+     - within ±40 pA
+     - -1.6 pA
+     - +74.4 pA
+     - -1.7 pA
+     - -3.6 pA
+     - -6.8 pA
+     - -14.2 pA
+   * - Vref leakage (``leak_vref``)
+     - within ±40 pA
+     - -0.2 pA
+     - +32.1 pA
+     - -0.2 pA
+     - +12.7 pA
+     - -1.1 pA
+     - -2.2 pA
+   * - Code 0 (``span_code0``)
+     - at most 29.5 kHz
+     - 
+     - 
+     - 27.48 kHz
+     - 18.41 kHz
+     - 
+     - 
+   * - Code 127 (``span_code127``)
+     - at least 36.0 kHz
+     - 
+     - 
+     - 53.79 kHz
+     - 36.76 kHz
+     - 
+     - 
+
+Two rows miss. ``leak_ramp`` at ``fast_hot_low`` reads +74.4 pA, for the reason given under Failures below.
+``comp_td_shift`` reads 8.2 ns at ``fast_hot_low`` and ``ff_high_rc``, as at the fast corner, because the
+comparator bench's own supply sweep does not depend on the corner's supply. Code 127 at ``ff_high_rc`` keeps only
+2.1% of margin on the drawn core. Both misses are on the pending list.
+
+The sections below keep the first run, at commit e7c069b, on the schematic core with estimated wire loads and the
+reference before its cascode.
+
 Bias
 ----
 

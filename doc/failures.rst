@@ -277,3 +277,14 @@ is placed on the array's far side from the switch lanes, and the Vref track lies
 channel beside VSS, with each comparator input beside only VSS or its own capacitor. Every coupling from Vref to a
 ramping node is now below 0.25 fF, and the row reads 0.085% (0.027% on the schematic). Runs: bench ``period`` at
 tt on each extracted drawing, and with ``--schematic``.
+
+Comparator supply shift after the split input pair
+--------------------------------------------------
+
+The drawn comparator has its input pair and its mirror as two half-width devices a side, drawn ABBA between
+dummies. In the comparator bench on the schematic this moved the delay change between 1.08 and 1.32 V at fast
+from 6.9 ns to 8.2 ns, over its 8 ns share of the t_d budget, while it fell at typical (0.94 ns to 0.38 ns). The
+narrow-width shift of the half-width devices is the likely cause, as it was for the DAC units, but it has not
+been separated yet. Full-width halves would remove it and change the drawn comparator, so the row is on the
+pending list. The whole circuit's line sensitivity at fast is 0.23%/V on the drawn core. Runs: bench
+``comp_delay`` at tt before and after the split, and CI run 1 at c8f853b for the fast corner.

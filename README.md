@@ -23,79 +23,114 @@ current, and a binary search on a tester's 32.768 kHz reference finds the code t
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one `signoff run
-signoff/trimosc.toml` made by `.ci/run` on a clean clone at commit 869f573 and repeated with the same figures at 29a9d20 and at b072943. All three runs ended SIGNOFF OPEN: every
-row that failed is on the pending list, because the model and the trim logic are not built yet. Nothing here is
-signed off. Corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast
-(ff, bcs, 1.32 V, 70 C).
+Every figure below comes from one `signoff run` of each configuration, made by `.ci/run` on a clean clone at
+commit 2e21dac (run 2 of this work; run 1 at c8f853b gave the same figures and failed only on the comparator's
+supply shift at fast, which was then listed). `signoff/trimosc.toml` ended SIGNOFF OPEN: every row that failed
+is on the pending list, because the model and the trim logic are not built yet and four block rows are unmet.
+`signoff/trimosc_core.toml` ended SIGNOFF PASS. Nothing here is signed off yet. Corners are typical (tt, 1.2 V,
+27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C).
+
+The core (C1, C2, the Vref filter, the threshold resistor, the switches and the comparator) is simulated as its
+extracted layout, with capacitance only. The bias, the DAC and the phase generator are still schematics with
+estimated wire loads between the blocks.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency after the trim search on transistors | within ±0.6% | +0.10% (code 57) | -0.10% (code 94) | -0.35% (code 22) |
-| Frequency at code 64, untrimmed | | 34.03 kHz | 28.31 kHz | 41.86 kHz |
-| Frequency at code 0 | at most 29.5 kHz | 22.74 kHz | 18.96 kHz | 27.84 kHz |
-| Frequency at code 127 | at least 36.0 kHz | 45.24 kHz | 37.54 kHz | 55.76 kHz |
-| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.52% | -0.58% | -0.40% |
-| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.35%/V | 0.73%/V | 0.31%/V |
-| Power, logic idle | at most 0.8 uW | 0.503 uW | | |
-| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 79.9 us | 108.6 us | 64.3 us |
-| Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 41.2 us | 33.6 us | 1.8 us |
-| Untrimmed spread, 16 mismatch samples | stretch | 0.74% sigma/mean | | |
-| Comparator offset, raw and after chopping, 16 samples | stretch | 6.06 mV and 0.22 mV sigma | | |
-| Period jitter, estimate from .noise | stretch | 39.7 ns rms | | |
+| Frequency after the trim search on transistors | within ±0.6% | +0.05% (code 62) | -0.04% (code 100) | -0.12% (code 26) |
+| Frequency at code 64, untrimmed | | 33.12 kHz | 27.65 kHz | 40.77 kHz |
+| Frequency at code 0 | at most 29.5 kHz | 22.23 kHz | 18.60 kHz | 27.22 kHz |
+| Frequency at code 127 | at least 36.0 kHz | 43.85 kHz | 36.52 kHz | 54.13 kHz |
+| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.22% | -0.40% | -0.09% |
+| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.14%/V | 0.59%/V | 0.23%/V |
+| Power, logic idle | at most 0.8 uW | 0.504 uW | | |
+| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 85.6 us | 109.6 us | 68.3 us |
+| Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 42.6 us | 29.8 us | 18.8 us |
+| Code 0 and code 127, 16 mismatch samples | as above | 21.83 to 22.68 kHz and 43.01 to 44.71 kHz | | |
+| Untrimmed spread, 16 mismatch samples | stretch | 0.89% sigma/mean | | |
+| Comparator offset, raw and after chopping, 16 samples | stretch | 4.68 mV and 0.49 mV sigma | | |
+| Period jitter, estimate from .noise | stretch | not measured (pending) | | |
 | Model against transistors | 0.3% tt, 1% corners | not built | | |
 
 The blocks are also held to their shares of the architecture's budgets in the same run.
 
 | Block row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Comparator delay t_d | at most 300 ns | 240 ns | 290 ns | 261 ns |
-| Comparator delay change, 1.08 to 1.32 V | at most 8 ns | 0.9 ns | 1.6 ns | 6.9 ns |
+| Comparator delay t_d, comparator bench (schematic) | at most 300 ns | 250 ns | 283 ns | 204 ns |
+| Comparator delay in the whole circuit, drawn core | at most 300 ns | 463 ns (pending) | 475 ns (pending) | 342 ns (pending) |
+| Comparator delay change, 1.08 to 1.32 V | at most 8 ns | 0.4 ns | 1.8 ns | 8.2 ns (pending) |
 | Comparator current | at most 150 nA | 145 nA | | |
 | Phase generator delay to the next ramp at 1.32 V | at most 150 ns | 79 ns | 86 ns | 73 ns |
 | Phase generator delay change, 1.08 to 1.32 V | at most 7 ns | 2.5 ns | 3.7 ns | 2.1 ns |
 | Overlap of any switch pair | 0 ns | 0 ns | 0 ns | 0 ns |
 | Reset hold after the steering switch closes | at least 50 ns | 72 ns | 79 ns | 66 ns |
 | Phase generator current | at most 30 nA | 27.3 nA | | |
-| Net leakage on the ramping capacitor and on Vref | within ±40 pA | | | -9.2 pA and 11.2 pA |
-| Vref at the decisions against its mean | within ±0.1% | 0.026% | 0.026% | 0.016% |
-| Ramp start shift, 1.08 to 1.32 V | stretch, 0.3 mV | 0.16 mV | 0.19 mV | 0.15 mV |
+| Net leakage on the ramping capacitor and on Vref, drawn core | within ±40 pA | -8.7 and -1.5 pA | -1.6 and -0.2 pA | -3.7 and 12.7 pA |
+| Vref at the decisions against its mean | within ±0.1% | 0.064% | 0.057% | 0.059% |
+| Peak loop gain of the reference's core loop | at most 0.8 | 0.474 | 0.481 | 0.445 |
+| Recovery of I_thr and of the ramp current from a disturbed state | at most 100 us | 75.7 and 74.2 us | 75.5 and 74.0 us | 68.8 and 67.8 us |
+| Recovery after a supply dip, arming nodes charged | at most 100 us | over 200 us (pending) | over 200 us (pending) | 77.9 us |
+| DAC DNL, 16 mismatch samples, largest and smallest | at most +0.5, at least -1 LSB | +0.375 and -0.407 | | |
+| Ramp start shift, 1.08 to 1.32 V | stretch, 0.3 mV | 0.14 mV | 0.16 mV | 0.12 mV |
 | DAC 63-to-64 step | stretch, 0.5 to 1.5 LSB | 1.00 | 1.00 | 1.02 |
 | DAC DNL | stretch, 0.5 LSB | 0.030 | 0.019 | 0.037 |
-
-The rows below were added after that run. Their figures come from `signoff sim signoff/trimosc.toml BENCH
---corner C --samples 0` at each corner, and from `--samples 16` (and again with `--seed 2`) at typical for the
-mismatch rows. They have not been through a whole `signoff run` yet.
-
-| Block row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Peak loop gain of the reference's core loop | at most 0.8 | 0.485 at 79 kHz | 0.499 at 79 kHz | 0.455 at 89 kHz |
-| Loop gain at 1 Hz | | 0.406 | 0.411 | 0.386 |
-| Recovery of I_thr from a disturbed state, slowest | at most 100 us | 74.8 us | 75.0 us | 67.5 us |
-| Recovery of the ramp current from the same states | at most 100 us | 73.8 us | 74.0 us | 66.0 us |
-| Recovery after a supply dip, arming nodes charged | at most 100 us | over 200 us | over 200 us | 74.5 us |
-| DAC DNL, 16 mismatch samples, largest and smallest | at most +0.5, at least -1 LSB | +0.375, -0.407 (seed 2: +0.380, -0.403) | | |
 
 The loop bench cuts the core loop at the gate of XM2 in a copy of the bias netlist that it types out itself,
 and reads the loop gain with Middlebrook's double injection at the operating point. It starts that operating
 point from the node voltages of a settled 200 us transient and prints nothing unless its I_thr agrees with the
 transient within 1%.
 
-The CPU time of each bench at typical, on one thread, was taken from `signoff sim signoff/trimosc.toml BENCH
---corner tt --samples 0` at commit f760296, before the reset hold delay was shortened. The first full transient
-(the period bench, 330 us from the supply ramp) takes 99 s, against the 40 s that the architecture allows for about
-250 us. The tolerances that the runs need to converge (reltol 1e-4, abstol 1e-14, chgtol 1e-17) cost most of
-it, and this budget is on the pending list. The whole CI run took 23 minutes on 8 cores.
+### Drawn core against schematic
 
-| Bench | CPU time | Bench | CPU time |
-|---|---|---|---|
-| period (also power) | 99 s | comp_delay | 126 s |
-| span | 127 s | dac | 20 s |
-| trim | 384 s | phase_delay | 7 s |
-| drift | 391 s | core_leak | 1 s |
-| line | 369 s | bias_startup | 3 s |
-| startup | 556 s | jitter (at 869f573) | 21 s |
-| bias_loop | 3 s | bias_states | 21 s |
+The table puts the figures of the whole circuit on the drawn core, from the CI run above, beside the same benches
+on the schematic core (`signoff sim signoff/trimosc.toml BENCH --corner C --samples 0 --schematic` at 2e21dac).
+
+| Figure | Core | tt | slow | fast |
+|---|---|---|---|---|
+| Frequency at code 64 | drawn | 33.12 kHz | 27.65 kHz | 40.77 kHz |
+| | schematic | 34.32 kHz | 28.57 kHz | 42.23 kHz |
+| Frequency at code 0 | drawn | 22.23 kHz | 18.60 kHz | 27.22 kHz |
+| | schematic | 22.94 kHz | 19.13 kHz | 28.09 kHz |
+| Frequency at code 127 | drawn | 43.85 kHz | 36.52 kHz | 54.13 kHz |
+| | schematic | 45.61 kHz | 37.86 kHz | 56.27 kHz |
+| Drift over 0 to 70 C at the trimmed code | drawn | -0.22% | -0.40% | -0.09% |
+| | schematic | -0.49% | -0.57% | -0.34% |
+| Line sensitivity at the trimmed code | drawn | 0.14%/V | 0.59%/V | 0.23%/V |
+| | schematic | 0.11%/V | 0.49%/V | 0.23%/V |
+| Comparator delay in the whole circuit | drawn | 463 ns | 475 ns | 342 ns |
+| | schematic | 228 ns | 222 ns | 164 ns |
+
+The drawn core runs 3.5% slower at typical. Part of it is the wiring and plate-edge capacitance on C1 and C2
+(36 fF each), and the rest is the comparator's longer delay. Code 127 at the
+slow corner keeps 1.4% of margin over its row.
+
+### Trimmed error under mismatch
+
+`make mismatch-trim` runs the trim search on 16 fixed-seed mismatch samples at typical. Its run at 7cb3021,
+on the schematic core before the reference's cascode, found codes 55 to 58 (sigma 1.0 code) and trimmed errors
+from -0.24% to +0.28% (sigma 0.20%), against ±0.6%. The nominal part found code 57 at +0.10%. It took 79 CPU-minutes
+(28 minutes on three threads).
+
+### CPU time
+
+CI run 2 took 23 minutes of wall time on 8 cores and 175 CPU-minutes of user time, against the 150 CPU-minutes that
+a 2-core machine allows (on the pending list). Under that load every simulation runs about twice as slowly as
+alone. The table gives each bench's time in that run, summed over its corners and samples, from the time stamps of
+its run folders.
+
+| Bench | Time in CI run 2 | Alone, one corner | Bench | Time in CI run 2 | Alone, one corner |
+|---|---|---|---|---|---|
+| span (3 corners, 16 samples) | 3172 s | 73 s (slow) | comp_delay | 431 s | 126 s |
+| period (3 corners, 16 samples) | 1715 s | 66 s (tt) | dac (3 corners, 16 samples) | 464 s | 20 s |
+| trim | 1300 s | 197 s (tt) | jitter | 128 s | |
+| drift | 1158 s | 213 s (tt) | power | 109 s | |
+| startup | 1121 s | 248 s (slow) | bias_states | 71 s | 21 s |
+| line | 1088 s | 260 s (slow) | phase_delay, bias_loop, bias_startup, core_leak | 34 s | |
+
+Each whole-circuit bench stops once the edges that it measures are in. It measures two periods from 130 us after
+the supply ramp, where the period is within 0.01% of its final value at every corner, and waits 30 us after each
+code change. Supply and temperature points each start from their own supply ramp, because the bias needs about
+100 us to settle after a supply step. The "alone" times are from `signoff sim signoff/trimosc.toml BENCH --corner C
+--samples 0` on the benches as committed, with one to six other simulations running.
 
 ## Drawn core
 
@@ -119,43 +154,24 @@ ngspice comparison of both strings at typical, run outside the sign-off). The in
 half-width devices each, which moved the comparator delay at typical from 239.5 ns to 249.8 ns and its supply
 shift from 0.94 ns to 0.38 ns (`signoff sim signoff/trimosc.toml comp_delay --corner tt` before and after).
 
-`signoff run signoff/trimosc_core.toml` ends in SIGNOFF PASS: no DRC violation, an LVS match of 105 devices and
-12 ports, and the core's leakage rows on the extracted netlist at all three corners.
-
-| Row on the extracted core | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Net leakage on the ramping capacitor | within ±40 pA | -8.7 pA | -1.6 pA | -3.7 pA |
-| Net leakage on Vref | within ±40 pA | -1.5 pA | -0.2 pA | 12.7 pA |
-
-The whole-circuit benches of `signoff/trimosc.toml` now simulate this extracted core. The runs below were made
-with `signoff sim signoff/trimosc.toml BENCH --corner C --samples 0` on the drawing as committed, against the
-schematic without its former wire loads (`--schematic`).
-
-| Figure | Extracted core | Schematic |
-|---|---|---|
-| Frequency at code 64, tt | 33.13 kHz | 34.32 kHz |
-| Trip beyond Vref after chopping, tt | 9.38 mV | 4.74 mV |
-| Vref at the decisions against its mean, tt (limit ±0.1%) | 0.085% | 0.027% |
-| Frequency at code 127, slow (limit at least 36.0 kHz) | 36.47 kHz | |
-
-The extracted core runs 3.5% slow at typical. About half of it is the wiring and plate-edge capacitance on C1 and
-C2 (36 fF each), and the rest is the comparator's longer delay. Code 127 at the slow corner keeps only 1.3% of
-margin over its row.
+`signoff run signoff/trimosc_core.toml` in CI run 2 ended in SIGNOFF PASS: no DRC violation, an LVS match of 105
+devices and 12 ports, 1045 fF of extracted wiring, the core's leakage rows on the extracted netlist at all three
+corners (in the block table above), and the planted layout fault (an input-pair finger's gate moved onto the
+other input) caught by LVS. `make rules` in the same run measured no LU.b or wide-metal spacing violation on the
+drawn core.
 
 ## Known limitations
 
-- The results table above is from the schematic with estimated wire loads. Drift, line, trim and start-up have
-  not been run on the extracted core yet.
-- The timed real-number model, the trim logic and its flow are not built, so their rows are open.
-- At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage is +72.3 pA
-  against its 40 pA budget. Every other block row holds at every crossing, as the page Corner crossings records.
-- The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
-  i_dacref, because the DC operating point of the self-biased reference with the DAC is not unique. The
-  whole-circuit benches take every current from transients instead.
+- The model, the trim logic and its flow are not built, so their rows are open.
+- The comparator is slower on the drawn core (463 ns at typical against 227 ns on the schematic), over its 300 ns
+  share of t_d, and its supply shift at fast in the comparator bench is 8.2 ns against 8 ns. The line row holds.
+- At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage misses its 40 pA
+  budget (see the page Corner crossings).
 - A short supply dip that leaves the start-up sense node or the DAC kick node charged is not recovered within
-  100 us at tt and slow (the `bias_dip` row, on the pending list).
-- The jitter bench steers its operating point with nodesets taken from a settled transient at typical, which is
-  where its row is judged, and integrates each noise from half the clock frequency upwards. It is an estimate.
+  100 us at tt and slow (the `bias_dip` row).
+- The jitter estimate no longer runs, because its DC sweep of the comparator's trip fails to converge.
+- The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
+  i_dacref. The whole-circuit benches take every current from transients instead.
 - The phase generator bench's operating point converges only through ngspice's transient fallback. Its input is
   held low for the first microsecond, which settles the Schmitt trigger before the first measured edge.
 
@@ -182,8 +198,9 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 | `make pending` | prints the rows and parts that are not met or not built yet |
 | `make layout` | draws the core into `build/gds/trimosc_core.gds` (needs `$PYTHON_EXE` with the klayout module); `make test` runs it first |
 | `make layout-png` | draws the core and plots it to `doc/layout_core.png` |
+| `make mismatch-trim` | runs the trim search on 16 fixed-seed mismatch samples at typical, outside CI (about 80 CPU-minutes) |
 
-Both commands install what they need (pytest) on a fresh machine.
+The commands install what they need (pytest and the klayout Python module) on a fresh machine.
 
 ## Files
 
@@ -192,17 +209,11 @@ Both commands install what they need (pytest) on a fresh machine.
 | `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
 | `benches/` | ngspice decks, one per figure group |
 | `scripts/` | the trim search and bias loop command benches and the clock measurements, with tests in `tests/` |
-| `layout/check_rules.py` | the project's own measurement of LU.b and the wide-metal spacing rules on a GDS, with tests in `tests/` |
+| `layout/` | the core's KLayout script, its plot script, and the project's own check of LU.b and the wide-metal spacing rules |
 | `crossings/` | the configuration of the corner crossings and the script that `make crossings` runs |
-| `tests/faults/` | the planted circuit fault, a patch that the sign-off applies to a copy |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met so far and the results at the corner crossings |
-
-| `scripts/` | the trim search command bench and the clock measurements, with tests in `tests/` |
-| `layout/` | the core's KLayout script and its plot script |
 | `tests/faults/` | the planted circuit and layout faults, patches that the sign-off applies to a copy |
 | `signoff/` | the sign-off configurations (the whole oscillator, and the drawn core alone), the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met so far and the core's layout plot, which `make layout-png` writes |
+| `doc/` | the design review table, the design failures met so far, the results at the corner crossings and the core's layout plot |
 
 ## Ports
 
