@@ -54,8 +54,6 @@ crossings (``ss_low_rc`` and ``ff_high_rc``), where R·C moves against the trans
 1.32 V, so the corner's supply changes neither bench's rows. Their figures at ``fast_hot_low`` and
 ``ff_high_rc`` differ only through the kit's R and C.
 
-Every figure below is from the schematic with estimated wire loads, from one run of ``make crossings`` at
-commit e7c069b, which each table names. The run took about 21 CPU-minutes and 13 minutes of wall time.
 
 Results on the drawn core
 -------------------------
@@ -187,7 +185,8 @@ comparator bench's own supply sweep does not depend on the corner's supply. Code
 2.1% of margin on the drawn core. Both misses are on the pending list.
 
 The sections below keep the first run, at commit e7c069b, on the schematic core with estimated wire loads and the
-reference before its cascode.
+reference before its cascode. That run took about 21 CPU-minutes and 13 minutes of wall time, and each of its
+tables names it.
 
 Bias
 ----
