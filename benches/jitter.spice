@@ -20,23 +20,55 @@ rt0 t_low trim0 1k
 xbias vdd 0 ramp_in ramp vref i_comp i_dacref trimosc_bias
 xdac vdd 0 i_dacref trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp_in trimosc_dac
 
-* Vref node as in the core: 16 rppd legs and the 2 pF filter
-xr1 vref r1 0 rppd w=0.5u l=461u b=0
-xr2 r1 r2 0 rppd w=0.5u l=461u b=0
-xr3 r2 r3 0 rppd w=0.5u l=461u b=0
-xr4 r3 r4 0 rppd w=0.5u l=461u b=0
-xr5 r4 r5 0 rppd w=0.5u l=461u b=0
-xr6 r5 r6 0 rppd w=0.5u l=461u b=0
-xr7 r6 r7 0 rppd w=0.5u l=461u b=0
-xr8 r7 r8 0 rppd w=0.5u l=461u b=0
-xr9 r8 r9 0 rppd w=0.5u l=461u b=0
-xr10 r9 r10 0 rppd w=0.5u l=461u b=0
-xr11 r10 r11 0 rppd w=0.5u l=461u b=0
-xr12 r11 r12 0 rppd w=0.5u l=461u b=0
-xr13 r12 r13 0 rppd w=0.5u l=461u b=0
-xr14 r13 r14 0 rppd w=0.5u l=461u b=0
-xr15 r14 r15 0 rppd w=0.5u l=461u b=0
-xr16 r15 0 0 rppd w=0.5u l=461u b=0
+* Vref node as in the core: 48 rppd legs and the 2 pF filter
+xr1 vref r1 0 rppd w=0.5u l=153.48u b=0
+xr2 r1 r2 0 rppd w=0.5u l=153.48u b=0
+xr3 r2 r3 0 rppd w=0.5u l=153.48u b=0
+xr4 r3 r4 0 rppd w=0.5u l=153.48u b=0
+xr5 r4 r5 0 rppd w=0.5u l=153.48u b=0
+xr6 r5 r6 0 rppd w=0.5u l=153.48u b=0
+xr7 r6 r7 0 rppd w=0.5u l=153.48u b=0
+xr8 r7 r8 0 rppd w=0.5u l=153.48u b=0
+xr9 r8 r9 0 rppd w=0.5u l=153.48u b=0
+xr10 r9 r10 0 rppd w=0.5u l=153.48u b=0
+xr11 r10 r11 0 rppd w=0.5u l=153.48u b=0
+xr12 r11 r12 0 rppd w=0.5u l=153.48u b=0
+xr13 r12 r13 0 rppd w=0.5u l=153.48u b=0
+xr14 r13 r14 0 rppd w=0.5u l=153.48u b=0
+xr15 r14 r15 0 rppd w=0.5u l=153.48u b=0
+xr16 r15 r16 0 rppd w=0.5u l=153.48u b=0
+xr17 r16 r17 0 rppd w=0.5u l=153.48u b=0
+xr18 r17 r18 0 rppd w=0.5u l=153.48u b=0
+xr19 r18 r19 0 rppd w=0.5u l=153.48u b=0
+xr20 r19 r20 0 rppd w=0.5u l=153.48u b=0
+xr21 r20 r21 0 rppd w=0.5u l=153.48u b=0
+xr22 r21 r22 0 rppd w=0.5u l=153.48u b=0
+xr23 r22 r23 0 rppd w=0.5u l=153.48u b=0
+xr24 r23 r24 0 rppd w=0.5u l=153.48u b=0
+xr25 r24 r25 0 rppd w=0.5u l=153.48u b=0
+xr26 r25 r26 0 rppd w=0.5u l=153.48u b=0
+xr27 r26 r27 0 rppd w=0.5u l=153.48u b=0
+xr28 r27 r28 0 rppd w=0.5u l=153.48u b=0
+xr29 r28 r29 0 rppd w=0.5u l=153.48u b=0
+xr30 r29 r30 0 rppd w=0.5u l=153.48u b=0
+xr31 r30 r31 0 rppd w=0.5u l=153.48u b=0
+xr32 r31 r32 0 rppd w=0.5u l=153.48u b=0
+xr33 r32 r33 0 rppd w=0.5u l=153.48u b=0
+xr34 r33 r34 0 rppd w=0.5u l=153.48u b=0
+xr35 r34 r35 0 rppd w=0.5u l=153.48u b=0
+xr36 r35 r36 0 rppd w=0.5u l=153.48u b=0
+xr37 r36 r37 0 rppd w=0.5u l=153.48u b=0
+xr38 r37 r38 0 rppd w=0.5u l=153.48u b=0
+xr39 r38 r39 0 rppd w=0.5u l=153.48u b=0
+xr40 r39 r40 0 rppd w=0.5u l=153.48u b=0
+xr41 r40 r41 0 rppd w=0.5u l=153.48u b=0
+xr42 r41 r42 0 rppd w=0.5u l=153.48u b=0
+xr43 r42 r43 0 rppd w=0.5u l=153.48u b=0
+xr44 r43 r44 0 rppd w=0.5u l=153.48u b=0
+xr45 r44 r45 0 rppd w=0.5u l=153.48u b=0
+xr46 r45 r46 0 rppd w=0.5u l=153.48u b=0
+xr47 r46 r47 0 rppd w=0.5u l=153.48u b=0
+xr48 r47 0 0 rppd w=0.5u l=153.48u b=0
 xcf1 vref 0 cap_cmim w=25.8u l=25.8u
 xcf2 vref 0 cap_cmim w=25.8u l=25.8u
 
