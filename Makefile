@@ -15,9 +15,9 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
-# simulate the oscillator at typical, trim it and print the code and frequency
-run: setup
-	signoff sim signoff/trimosc.toml trim --corner tt
+# simulate the oscillator at typical, trim it, and print each step and the final code and frequency
+run: setup layout
+	bash scripts/run_trim.sh
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

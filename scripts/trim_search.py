@@ -125,6 +125,43 @@ def build_deck(header, netlist):
     ])
 
 
+def describe_step(line):
+    """Return a progress line for a logged search step, or None for any other line."""
+    match = STEP_LINE.match(line.strip())
+    if not match:
+        return None
+    index, trial, freq, count, keep = match.groups()
+    verdict = "kept" if to_int(keep, "keep flag") else "cleared"
+    return (f"trim_search: step {to_int(index, 'step') + 1} of {STEPS}: code {to_int(trial, 'trial code')} "
+            f"runs at {to_freq(freq) / 1000:.4f} kHz, count {to_int(count, 'count')}, bit {verdict}")
+
+
+class Output:
+    def __init__(self, returncode, text):
+        self.returncode = returncode
+        self.text = text
+
+
+def run_streaming(argv, run_dir, log):
+    """Run ngspice into its log, reporting each search step as the simulation decides it."""
+    lines = []
+    with open(log, "w") as stream:
+        process = subprocess.Popen(argv, cwd=run_dir, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            stream.write(line)
+            stream.flush()
+            lines.append(line)
+            try:
+                progress = describe_step(line)
+            except (SearchError, ValueError):
+                progress = None
+            if progress:
+                print(progress, file=sys.stderr, flush=True)
+        returncode = process.wait()
+    return Output(returncode, "".join(lines))
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -137,27 +174,23 @@ def main():
     deck = run_dir / "trim_search.sp"
     log = run_dir / "trim_search.log"
     deck.write_text(build_deck(header, netlist))
-    print(f"trim_search: running {deck}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    errors = simulator_errors(result.stdout + result.stderr)
-    if result.returncode != 0 or errors:
+    print(f"trim_search: running {deck}", file=sys.stderr, flush=True)
+    # Line-buffer ngspice, because it holds its piped output until the end otherwise.
+    output = run_streaming(["stdbuf", "-oL", "ngspice", "-b", str(deck)], run_dir, log)
+    errors = simulator_errors(output.text)
+    if output.returncode != 0 or errors:
         print(f"trim_search: ngspice failed, see {log}", file=sys.stderr)
         for line in errors[:5]:
             print(f"trim_search: {line}", file=sys.stderr)
         return 1
 
     try:
-        steps, (final_code, final_hz) = parse_log(result.stdout)
+        steps, (final_code, final_hz) = parse_log(output.text)
         code = check_search(steps, final_code)
     except (SearchError, ValueError) as problem:
         print(f"trim_search: {problem}", file=sys.stderr)
         return 1
 
-    for step in steps:
-        print(f"trim_search: step {step['index']} code {step['trial']} "
-              f"count {step['count']} {'kept' if step['keep'] else 'cleared'}", file=sys.stderr)
     print(f"code = {code}")
     print(f"freq_khz = {final_hz / 1000:.5f}")
     print(f"freq_error_pct = {error_pct(final_hz):.4f}")

@@ -74,3 +74,26 @@ def test_other_errors_are_kept():
         "Error: measure  tb  when(WHEN) : out of interval",
         "error: timestep too small",
     ]
+
+
+def test_step_progress_names_code_frequency_and_verdict():
+    line = "trim_step 0 trial 64 freq_hz 33120.5 count 1034 keep 0"
+    text = trim_search.describe_step(line)
+    assert "step 1 of 7" in text and "code 64" in text
+    assert "33.1205 kHz" in text and "count 1034" in text and "cleared" in text
+    assert "kept" in trim_search.describe_step("trim_step 6 trial 57 freq_hz 32700 count 1021 keep 1")
+
+
+def test_step_progress_ignores_other_lines():
+    assert trim_search.describe_step("trim_final code 57 freq_hz 32790") is None
+    assert trim_search.describe_step("edge_check = 1.2e-4") is None
+
+
+def test_streaming_run_keeps_the_whole_output(tmp_path):
+    script = tmp_path / "fake.sh"
+    script.write_text("echo 'trim_step 0 trial 64 freq_hz 33000 count 1031 keep 0'\necho done\nexit 3\n")
+    log = tmp_path / "run.log"
+    output = trim_search.run_streaming(["bash", str(script)], tmp_path, log)
+    assert output.returncode == 3
+    assert output.text.splitlines() == ["trim_step 0 trial 64 freq_hz 33000 count 1031 keep 0", "done"]
+    assert log.read_text() == output.text

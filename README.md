@@ -191,7 +191,7 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 
 | Command | What it does |
 |---|---|
-| `make run` | simulates the oscillator at typical, runs the seven-step trim search on the transistors and prints the code and frequency |
+| `make run` | runs the seven-step trim search on the transistors at typical (about five and a half minutes on one core), prints each step as the simulation decides it, then the code and frequency |
 | `make test` | runs the unit tests of the measurement scripts, `make rules`, then `signoff run` on every configuration in `signoff/` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, `build/gds/trimosc_core.gds`, and fails while it is missing |
 | `make crossings` | runs every block bench once at the corner crossings, outside CI (about 21 CPU-minutes), and records its logs in `build/crossings/` |
