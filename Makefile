@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all setup run test unit layout layout-png rules signoff crossings mismatch-trim pending clean
+.PHONY: all setup run test unit layout layout-png plots rules signoff crossings mismatch-trim pending clean
 
 all: test
 
@@ -29,6 +29,12 @@ layout: setup
 # plot the drawn core for the docs
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py
+
+# draw the datasheet's curves from a signoff run of signoff/trimosc.toml and the model
+RUN ?= build/signoff/trimosc
+plots: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
 
 # check LU.b and the wide-metal spacing on the drawn core
 rules: setup layout
