@@ -1,0 +1,233 @@
+// Trim search logic
+
+module trimosc_trim (
+    input  logic       clk_ref,
+    input  logic       clk_osc,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [6:0] fuse_code,
+    output logic [6:0] code,
+    output logic [6:0] result,
+    output logic       busy,
+    output logic       done,
+    output logic       error
+);
+
+  localparam int ClearCycles = 4;
+  localparam int SettleCycles = 8;
+  localparam int WindowCycles = 1024;
+  localparam int CloseCycles = 16;
+  localparam logic [11:0] KeepMaxCount = 12'd1026;
+  localparam logic [11:0] MinCount = 12'd256;
+
+  typedef enum logic [1:0] {
+    Idle,
+    Settle,
+    Window,
+    Close
+  } state_t;
+
+  // reference domain
+  state_t      state;
+  logic [9:0]  timer;
+  logic [6:0]  trial;
+  logic [6:0]  step_bit;
+  logic        window_ref;
+  logic        clear_osc;
+  logic [2:0]  start_sync;
+  logic [1:0]  closed_sync;
+  logic        closed_seen;
+
+  // oscillator domain
+  logic [1:0]  window_sync;
+  logic [1:0]  busy_sync;
+  logic        window_open;
+  logic        closed_toggle;
+  logic        osc_rst_n;
+  logic        count_clk;
+  logic [11:0] edge_count;
+
+  logic        start_rise;
+  logic        closed;
+  logic        keep;
+  logic [6:0]  kept;
+
+  assign code = busy ? trial : (done ? result : fuse_code);
+
+  // synchronise start and the window-closed toggle
+  // The start synchroniser resets to ones, so a start held high through reset is not an edge.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      start_sync  <= '1;
+      closed_sync <= '0;
+    end else begin
+      start_sync  <= {start_sync[1:0], start};
+      closed_sync <= {closed_sync[0], closed_toggle};
+    end
+
+  assign start_rise = start_sync[1] & ~start_sync[2];
+  assign closed = closed_sync[1] ^ closed_seen;
+
+  // keep rule
+  // The count is read only after the closed toggle, and it holds until the next window opens.
+  assign keep = edge_count <= KeepMaxCount;
+  assign kept = keep ? trial : (trial & ~step_bit);
+
+  // search sequence
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      state       <= Idle;
+      timer       <= '0;
+      trial       <= '0;
+      step_bit    <= '0;
+      window_ref  <= 1'b0;
+      clear_osc   <= 1'b0;
+      closed_seen <= 1'b0;
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      error       <= 1'b0;
+      result      <= '0;
+    end else begin
+      case (state)
+        Idle:
+          if (start_rise) begin
+            state     <= Settle;
+            timer     <= '0;
+            trial     <= 7'b100_0000;
+            step_bit  <= 7'b100_0000;
+            clear_osc <= 1'b1;
+            busy      <= 1'b1;
+            done      <= 1'b0;
+            error     <= 1'b0;
+            result    <= '0;
+          end
+
+        Settle: begin
+          timer <= timer + 1'b1;
+          if (timer == ClearCycles - 1) clear_osc <= 1'b0;
+          if (timer == SettleCycles - 1) begin
+            state       <= Window;
+            timer       <= '0;
+            window_ref  <= 1'b1;
+            closed_seen <= closed_sync[1];
+          end
+        end
+
+        Window: begin
+          timer <= timer + 1'b1;
+          if (timer == WindowCycles - 1) begin
+            state      <= Close;
+            timer      <= '0;
+            window_ref <= 1'b0;
+          end
+        end
+
+        Close: begin
+          timer <= timer + 1'b1;
+          if (closed) begin
+            closed_seen <= closed_sync[1];
+            if (edge_count < MinCount) begin
+              state <= Idle;
+              busy  <= 1'b0;
+              error <= 1'b1;
+            end else if (step_bit[0]) begin
+              state <= Idle;
+              busy  <= 1'b0;
+              if (kept == '0 || kept == '1) begin
+                error <= 1'b1;
+              end else begin
+                done   <= 1'b1;
+                result <= kept;
+              end
+            end else begin
+              state     <= Settle;
+              timer     <= '0;
+              trial     <= kept | (step_bit >> 1);
+              step_bit  <= step_bit >> 1;
+              clear_osc <= 1'b1;
+            end
+          end else if (timer == CloseCycles - 1) begin
+            state <= Idle;
+            busy  <= 1'b0;
+            error <= 1'b1;
+          end
+        end
+
+        default: state <= Idle;
+      endcase
+    end
+
+  // clear the window synchroniser at each trial load
+  // An oscillator that stopped inside an earlier window would otherwise join that window to the next one
+  // and add its stale count. The clear is released while its flops already hold zero.
+  assign osc_rst_n = rst_n & ~clear_osc;
+
+  always_ff @(posedge clk_osc or negedge osc_rst_n)
+    if (!osc_rst_n) begin
+      window_sync <= '0;
+      window_open <= 1'b0;
+    end else begin
+      window_sync <= {window_sync[0], window_ref};
+      window_open <= window_sync[1];
+    end
+
+  // synchronise busy and toggle on each window close
+  always_ff @(posedge clk_osc or negedge rst_n)
+    if (!rst_n) begin
+      busy_sync     <= '0;
+      closed_toggle <= 1'b0;
+    end else begin
+      busy_sync <= {busy_sync[0], busy};
+      if (window_open && !window_sync[1]) closed_toggle <= ~closed_toggle;
+    end
+
+  // gate the edge counter's clock outside a search
+  trimosc_clock_gate count_gate (
+      .clk      (clk_osc),
+      .enable   (busy_sync[1]),
+      .gated_clk(count_clk)
+  );
+
+  // count oscillator edges, saturating
+  always_ff @(posedge count_clk or negedge rst_n)
+    if (!rst_n) edge_count <= '0;
+    else if (window_sync[1]) begin
+      if (!window_open) edge_count <= 12'd1;
+      else if (edge_count != '1) edge_count <= edge_count + 1'b1;
+    end
+
+endmodule
+
+// Latch-based clock gate
+
+module trimosc_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 kit_gate (
+      .GCLK(gated_clk),
+      .CLK (clk),
+      .GATE(enable)
+  );
+`else
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
+
+`ifdef SYNTHESIS
+(* blackbox *)
+module sg13g2_lgcp_1 (
+    output GCLK,
+    input  CLK,
+    input  GATE
+);
+endmodule
+`endif
