@@ -156,6 +156,11 @@ module trim_logic_tb;
     end
   endtask
 
+  function automatic string decision_name(input bit kept);
+    if (kept) return "kept";
+    return "cleared";
+  endfunction
+
   // pulse start at a phase unrelated to either clock
   task automatic pulse_start(input int cycles);
     #(RefPeriodNs * 0.29);
@@ -245,7 +250,8 @@ module trim_logic_tb;
       if (count == want_count) want_seen = 1'b1;
       if (timeout_due) verdict = "no close";
       else if (count < MinCount) verdict = "below 256";
-      else verdict = keep ? "keep" : "clear";
+      else if (keep) verdict = "keep";
+      else verdict = "clear";
       $display("  %s trial %0d count %0d %s, logic answered %0d cycles after the window",
                where, trial, count, verdict, event_cycle - close);
 
@@ -301,8 +307,8 @@ module trim_logic_tb;
         return;
       end
       if ((event_code === kept_next) != keep)
-        miss($sformatf("%s: trial %0d with %0d edges was %s, the keep rule says %s", where, trial,
-                       count, keep ? "cleared" : "kept", keep ? "keep" : "clear"));
+        miss($sformatf("%s: trial %0d with %0d edges was %s, against the keep rule", where, trial,
+                       count, decision_name(event_code === kept_next)));
       trial = event_code;
       step_bit = step_bit >> 1;
       load = event_cycle;
@@ -310,7 +316,9 @@ module trim_logic_tb;
   endtask
 
   function automatic string outcome_name(input int outcome);
-    return outcome == Done ? "done" : (outcome == Failed ? "error" : "lost");
+    if (outcome == Done) return "done";
+    if (outcome == Failed) return "error";
+    return "lost";
   endfunction
 
   // compare a search with the case's expectations
