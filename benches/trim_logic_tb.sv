@@ -420,6 +420,19 @@ module trim_logic_tb;
     rst_n = 1'b1;
   endtask
 
+  // pulse start while busy and say where in the step it fell
+  int last_load = 0;
+
+  always @(code) if (busy === 1'b1) last_load = ref_cycle;
+
+  task automatic pulse_during_search(input int cycles);
+    int offset;
+
+    offset = ref_cycle - last_load;
+    pulse_start(cycles);
+    $display("  start pulsed for %0d cycles at cycle %0d of trial %0d, busy %b", cycles, offset, code, busy);
+  endtask
+
   task automatic run_restart();
     int outcome, steps;
     logic [6:0] found, rule_code;
@@ -432,14 +445,14 @@ module trim_logic_tb;
         @(negedge clk_ref);
         @(code);
         repeat (2) @(posedge clk_ref);
-        pulse_start(2);
+        pulse_during_search(2);
         @(code);
         @(code);
         repeat (600) @(posedge clk_ref);
-        pulse_start(2);
+        pulse_during_search(2);
         @(code);
         repeat (SettleCycles + WindowCycles) @(posedge clk_ref);
-        pulse_start(1);
+        pulse_during_search(1);
       end
     join
     judge_search("pulsed", outcome, found, rule_code, steps, "done", 7);
