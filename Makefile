@@ -13,6 +13,7 @@ setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q klayout
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
 # simulate the oscillator at typical, trim it and print the code and frequency
