@@ -1,0 +1,158 @@
+Trim logic
+==========
+
+The trim logic (``rtl/trimosc_trim.sv``) finds the trim code by a binary search on the tester's 32.768 kHz
+reference. A rising edge on ``start`` loads the trial code 64. Each step waits 8 reference cycles for the
+oscillator to settle, opens a window of 1024 reference cycles and counts the oscillator's rising edges in
+it. The trial bit is kept when the count is at most 1026, and the next lower bit is then tried. After the
+seventh step the logic asserts ``done`` and drives the found code on ``result`` and ``code``. A step takes
+about 1037 reference cycles, so a search ends about 221 ms after ``start``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk_ref``
+     - in
+     - 1
+     - tester's reference clock
+   * - ``clk_osc``
+     - in
+     - 1
+     - ``clk_out`` of the oscillator
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``start``
+     - in
+     - 1
+     - starts a search on its rising edge, ignored while ``busy``
+   * - ``fuse_code``
+     - in
+     - 7
+     - code read from the fuses
+   * - ``code``
+     - out
+     - 7
+     - code to the DAC: the trial code while ``busy``, ``result`` once ``done``, else ``fuse_code``
+   * - ``result``
+     - out
+     - 7
+     - found code, for the fuses
+   * - ``busy``, ``done``, ``error``
+     - out
+     - 1 each
+     - search running, result valid, search failed
+
+The search asserts ``error`` and leaves ``fuse_code`` on ``code`` when a window does not close within 16
+reference cycles, when a count is below 256, or when the result would be code 0 or 127. A new ``start``
+clears ``done`` and ``error``.
+
+Clock domains
+-------------
+
+The sequence runs on ``clk_ref`` and the edge counter on ``clk_osc``. The window enable and ``busy`` each
+pass two flops on ``clk_osc``. The synchronised ``busy`` drives the kit's latch clock gate
+(``sg13g2_lgcp_1``) on the 12-bit saturating counter, so the counter's clock stops outside a search. When
+the synchronised window falls, the oscillator domain toggles a flag that passes two flops on ``clk_ref``,
+and the count is read only after that toggle. The count then holds until the next window opens.
+
+Each trial load clears the window's synchroniser in the oscillator domain for four reference cycles. An
+oscillator that stopped inside a window would otherwise leave that window open and join it to the next
+one. The clear is released while the window enable is low, so its release cannot catch a changing input.
+
+The reset is applied and released asynchronously without a reset synchroniser. After the release every
+flop keeps its reset value at the next clock edge, except the first flop of the start synchroniser, which
+tolerates a late edge anyway. The start synchroniser resets to ones, so a ``start`` held high through
+reset is not taken as a rising edge.
+
+Logic bench
+-----------
+
+The bench (``benches/trim_logic_tb.sv``, run by ``scripts/logic_bench.py``) drives the logic with the
+timed model and counts the oscillator's edges in every window itself, from the ``code`` port's load cycle
+and the 8 and 1024 cycle rule. A fixed window catches either of two counts depending on phase, so every
+keep or clear decision is checked against the bench's own count, and the result against the code that
+the keep rule gives on those counts. The bench also checks that the trial code holds through each window,
+that a decision comes within 16 cycles, and that an error comes at exactly 16 cycles when the oscillator
+has stopped. You run it with ``signoff sim signoff/trimosc.toml logic_bench --corner tt --samples 0``. It
+prints each case and its verdict, then ``failures`` (the missed checks of every case).
+
+The model's cases take the parameter set of each corner from ``tests/cases/`` and write a copy into the
+run folder, scaled in frequency where the case asks. Note that those three sets are still hand-typed
+stand-ins in the model bench's format.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Oscillator
+     - Expected
+   * - ``tt``, ``slow``, ``fast``
+     - model at the corner's parameters
+     - done, every decision by the keep rule
+   * - ``*_minus_4pct``, ``*_plus_4pct``
+     - the same at 0.96 and 1.04 times the frequency
+     - done, every decision by the keep rule
+   * - ``count_1026``
+     - ideal, 1026 edges at code 96 and one more per code
+     - done at 96, the window of exactly 1026 edges kept
+   * - ``count_1027``
+     - ideal, 1027 edges at code 32 and one more per code
+     - done at 31, the window of exactly 1027 edges cleared
+   * - ``osc_stopped_low``, ``osc_stopped_high``
+     - stopped low (model without supply), held high
+     - error 16 cycles after the first window
+   * - ``osc_stops_mid_search``
+     - model stopped halfway through the third window, then restarted between the next search's clear and
+       its first window
+     - error at the third step, then done
+   * - ``too_fast_for_span``, ``too_slow_for_span``
+     - model at 1.6 and 0.7 times the frequency
+     - error with the keep rule at code 0 and 127
+   * - ``count_below_256``
+     - model at 0.23 times the frequency, about 240 edges
+     - error after the first window
+   * - ``reset_in_window``
+     - model, reset inside the second window
+     - idle outputs in reset, then a whole search done
+   * - ``start_while_busy``
+     - model, ``start`` pulsed in a settling, a window and a close wait
+     - one search done, then a second search done
+
+At commit ed6171e every case passed (``failures = 0``) in 68 CPU-seconds, on two threads.
+
+Reset test
+----------
+
+The reset test (``benches/trim_reset_tb.sv``, run by ``scripts/reset_test.py``) prints
+``unknown_outputs``, the number of outputs that are unknown or floating at any sample after reset is
+asserted, summed over three phases. Outputs are sampled four times a reference cycle and on every change.
+``code`` follows ``fuse_code``, so it is judged only once ``fuse_code`` is driven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Inputs before and during reset
+   * - unknown inputs at power-up
+     - every input unknown, reset asserted with the clocks still unknown, then the clocks started
+   * - floating inputs after a search
+     - every input floating after a finished search, reset asserted with the clocks stopped
+   * - reset inside a window
+     - reset asserted inside the second window, with ``start`` and ``clk_osc`` unknown while it is held
+
+Each phase then releases reset between clock edges and runs a whole search on an ideal oscillator, which
+must end in ``done``. At commit ed6171e it printed ``unknown_outputs = 0`` in 2 CPU-seconds.
+
+Planted fault
+-------------
+
+``tests/faults/keep_rule_below_1026.patch`` writes the keep rule as a count below 1026. The sign-off
+applies it to a copy and expects the row on ``logic_bench.failures`` to fail. On a copy at commit ed6171e
+the bench printed ``failures = 8``, with misses in ``count_1026`` (the window of 1026 edges cleared) and in
+every search whose last window held 1026 edges.
