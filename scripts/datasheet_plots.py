@@ -100,7 +100,7 @@ def transistor_codes(figures, where):
     """Return the transistor frequencies at the model bench's compared codes."""
     points = []
     for name, value in figures.items():
-        match = re.fullmatch(r"tran_code(\d+)_khz", name)
+        match = re.fullmatch(r"freq_code(\d+)_khz", name)
         if match:
             points.append((int(match.group(1)), value))
     if len(points) < 5:
