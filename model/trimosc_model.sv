@@ -26,6 +26,7 @@ module trimosc_model #(
   real    corner_vdd;
   real    corner_temp;
   string  corner_name;
+  string  params_path;
 
   function automatic int find_quantity(input string name);
     for (int index = 0; index < quantity_count; index++)
@@ -75,7 +76,7 @@ module trimosc_model #(
 
   // Interpolate along one axis through the points that hold the other axis at the corner.
   // Beyond the outer points the nearest segment is extended.
-  function automatic real axis_ratio(input int index, input bit along_vdd, input real at,
+  function automatic real axis_value(input int index, input bit along_vdd, input real at,
                                      input real nominal);
     real xs[MaxPoints];
     real ys[MaxPoints];
@@ -86,15 +87,15 @@ module trimosc_model #(
     for (int point = 0; point < point_count[index]; point++) begin
       if (along_vdd && point_temp[index][point] == corner_temp) begin
         xs[count] = point_vdd[index][point];
-        ys[count] = point_value[index][point] / nominal;
+        ys[count] = point_value[index][point];
         count++;
       end else if (!along_vdd && point_vdd[index][point] == corner_vdd) begin
         xs[count] = point_temp[index][point];
-        ys[count] = point_value[index][point] / nominal;
+        ys[count] = point_value[index][point];
         count++;
       end
     end
-    if (count < 2) return 1.0;
+    if (count < 2) return nominal;
 
     // sort by position
     for (int i = 1; i < count; i++)
@@ -108,34 +109,49 @@ module trimosc_model #(
     return ys[low] + (ys[low + 1] - ys[low]) * (at - xs[low]) / (xs[low + 1] - xs[low]);
   endfunction
 
-  // Value at (vdd, temp): the corner's value times its supply and temperature ratios.
+  // Value at (vdd, temp): the corner's value plus its supply and temperature shifts.
+  // The shifts add, so a quantity near zero, such as a DAC curvature, interpolates as well.
   function automatic real value_at(input string name, input real at_vdd, input real at_temp);
     int  index;
     real nominal;
+    bit  found;
 
     index = find_quantity(name);
-    if (index < 0) $fatal(1, "trimosc_model: no quantity %s in %s", name, PARAMS);
+    if (index < 0) $fatal(1, "trimosc_model: no quantity %s in %s", name, params_path);
+    found = 0;
     nominal = 0.0;
     for (int point = 0; point < point_count[index]; point++)
-      if (point_vdd[index][point] == corner_vdd && point_temp[index][point] == corner_temp)
+      if (point_vdd[index][point] == corner_vdd && point_temp[index][point] == corner_temp) begin
         nominal = point_value[index][point];
-    if (nominal == 0.0) $fatal(1, "trimosc_model: %s has no value at the corner", name);
-    return nominal * axis_ratio(index, 1, at_vdd, nominal) * axis_ratio(index, 0, at_temp, nominal);
+        found = 1;
+      end
+    if (!found) $fatal(1, "trimosc_model: %s has no value at the corner", name);
+    return axis_value(index, 1, at_vdd, nominal) + axis_value(index, 0, at_temp, nominal) - nominal;
+  endfunction
+
+  // The DAC's curvatures are optional, and a file without them gives a linear DAC.
+  function automatic real curve_at(input string name, input real at_vdd, input real at_temp);
+    if (find_quantity(name) < 0) return 0.0;
+    return value_at(name, at_vdd, at_temp);
   endfunction
 
   // Ramp current: the base current at code 64, the pull bits above it, the push bits below it.
-  // Below 64 the pushed units are the inverted low bits plus one extra unit.
+  // Below 64 the pushed units are the inverted low bits plus one extra unit. Each side's sum
+  // is bent by its curvature (sum - curve * sum^2), mostly the pull mirror's compression.
   function automatic real ramp_current(input logic [6:0] trim, input real at_vdd, input real at_temp);
-    real current;
+    real current, sum;
 
     current = value_at("i_base", at_vdd, at_temp);
+    sum = 0.0;
     if (trim[6]) begin
       for (int bit_index = 0; bit_index < 6; bit_index++)
-        if (trim[bit_index]) current += value_at($sformatf("i_pull%0d", bit_index), at_vdd, at_temp);
+        if (trim[bit_index]) sum += value_at($sformatf("i_pull%0d", bit_index), at_vdd, at_temp);
+      current += sum - curve_at("i_pull_curve", at_vdd, at_temp) * sum * sum;
     end else begin
-      current -= value_at("i_push_extra", at_vdd, at_temp);
+      sum = value_at("i_push_extra", at_vdd, at_temp);
       for (int bit_index = 0; bit_index < 6; bit_index++)
-        if (!trim[bit_index]) current -= value_at($sformatf("i_push%0d", bit_index), at_vdd, at_temp);
+        if (!trim[bit_index]) sum += value_at($sformatf("i_push%0d", bit_index), at_vdd, at_temp);
+      current -= sum - curve_at("i_push_curve", at_vdd, at_temp) * sum * sum;
     end
     return current;
   endfunction
@@ -158,7 +174,6 @@ module trimosc_model #(
   endfunction
 
   // Oscillate, taking the code, supply and temperature at the start of each half-period.
-  string params_path;
 
   initial begin
     params_path = PARAMS;

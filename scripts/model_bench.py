@@ -129,11 +129,38 @@ def check_condition(row, condition):
 BIAS_FIELDS = ("code", "i_ramp", "i_thr", "i_comp", "vdd", "temp")
 
 
+CURVES = ["i_push_curve", "i_pull_curve"]
+CURVE_ITERATIONS = 50
+
+
 def source_codes():
-    """Codes whose operating points give the base current and each of the thirteen sources."""
+    """Codes whose operating points give the base current, the thirteen sources and the curves."""
     codes = [64] + [64 + (1 << bit) for bit in range(6)]
     codes += [63] + [63 - (1 << bit) for bit in range(6)]
-    return list(dict.fromkeys(codes + list(CORE_CODES)))
+    return list(dict.fromkeys(codes + list(CORE_CODES) + [0, 127]))
+
+
+def bend(measured, curve, guess):
+    """The linear sum x whose bent value x - curve * x^2 equals the measured one."""
+    value = guess
+    for _ in range(CURVE_ITERATIONS):
+        value = measured + curve * value * value
+    return value
+
+
+def fit_side(steps, total):
+    """Linear unit sums and the curvature of one side of the DAC.
+
+    steps[k] is the measured change from code 64 with one group of units steered in, and total
+    the change with every unit in. Each measured change is x - curve * x^2 of its linear sum.
+    """
+    curve = 0.0
+    linear = list(steps)
+    for _ in range(CURVE_ITERATIONS):
+        linear = [bend(step, curve, guess) for step, guess in zip(steps, linear)]
+        full = sum(linear)
+        curve = (full - total) / (full * full)
+    return linear, curve
 
 
 def bias_settle_deck(header, netlist, condition, raw):
@@ -215,15 +242,26 @@ def bias_sources(rows, condition, settled_ramp):
         raise BenchError(f"the operating point at {condition.name} is not the settled working point")
 
     ramp = {code: row["i_ramp"] for code, row in current.items()}
-    sources = {
-        "i_base": ramp[64],
-        "i_push_extra": ramp[64] - ramp[63],
-        "i_thr": base["i_thr"],
-        "i_comp": base["i_comp"],
-    }
+    sources = {"i_base": ramp[64], "i_thr": base["i_thr"], "i_comp": base["i_comp"]}
+
+    # pull side: each bit alone above code 64, and all of them at code 127
+    pulls, sources["i_pull_curve"] = fit_side(
+        [ramp[64 + (1 << bit)] - ramp[64] for bit in range(6)], ramp[127] - ramp[64])
+
+    # push side: the extra unit alone at code 63, each bit with it, and all of them at code 0
+    # The extra unit is taken first, so that each bit is the part its group adds to it.
+    pushed = [ramp[64] - ramp[63]] + [ramp[64] - ramp[63 - (1 << bit)] for bit in range(6)]
+    extra, curve = 0.0, 0.0
+    for _ in range(CURVE_ITERATIONS):
+        extra = bend(pushed[0], curve, extra or pushed[0])
+        groups = [bend(value, curve, value) - extra for value in pushed[1:]]
+        full = extra + sum(groups)
+        curve = (full - (ramp[64] - ramp[0])) / (full * full)
+    sources["i_push_curve"] = curve
+    sources["i_push_extra"] = extra
     for bit in range(6):
-        sources[f"i_pull{bit}"] = ramp[64 + (1 << bit)] - ramp[64]
-        sources[f"i_push{bit}"] = ramp[63] - ramp[63 - (1 << bit)]
+        sources[f"i_pull{bit}"] = pulls[bit]
+        sources[f"i_push{bit}"] = groups[bit]
     for name in SOURCES:
         if sources[name] <= 0:
             raise BenchError(f"{name} is not positive at {condition.name}")
@@ -234,13 +272,11 @@ def bias_sources(rows, condition, settled_ramp):
 def ramp_current(sources, code):
     """The ramp current that the model's thirteen sources give at a code."""
     bits = code_bits(code)
-    current = sources["i_base"]
     if bits[6]:
-        current += sum(sources[f"i_pull{bit}"] for bit in range(6) if bits[bit])
-    else:
-        current -= sources["i_push_extra"]
-        current -= sum(sources[f"i_push{bit}"] for bit in range(6) if not bits[bit])
-    return current
+        total = sum(sources[f"i_pull{bit}"] for bit in range(6) if bits[bit])
+        return sources["i_base"] + total - sources.get("i_pull_curve", 0.0) * total * total
+    total = sources["i_push_extra"] + sum(sources[f"i_push{bit}"] for bit in range(6) if not bits[bit])
+    return sources["i_base"] - total + sources.get("i_push_curve", 0.0) * total * total
 
 
 # core bench
@@ -383,7 +419,7 @@ def core_parameters(rows, condition, i_thr):
 
 # model
 
-MODEL_QUANTITIES = ["c_eff", "r_thr", "i_thr"] + SOURCES + ["td_a", "td_b"]
+MODEL_QUANTITIES = ["c_eff", "r_thr", "i_thr"] + SOURCES + CURVES + ["td_a", "td_b"]
 
 
 def params_text(corner_name, corner, values):
@@ -563,7 +599,7 @@ def measure_blocks(header, netlist, run_dir, points):
     values = []
     for condition in points:
         core = core_parameters(rows, condition, sources[condition]["i_thr"])
-        quantities = {name: sources[condition][name] for name in SOURCES + ["i_thr", "i_comp"]}
+        quantities = {name: sources[condition][name] for name in SOURCES + CURVES + ["i_thr", "i_comp"]}
         quantities.update(core)
         print(f"model_bench: {condition.name} C_eff {core['c_eff'] * 1e12:.5f} pF, t_d "
               f"{core['delay'][32] * 1e9:.1f} and {core['delay'][96] * 1e9:.1f} ns", file=sys.stderr)

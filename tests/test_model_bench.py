@@ -76,6 +76,34 @@ def test_sources_follow_the_unit_weights():
     assert sources["core_ramp"][32] == pytest.approx(BASE - 32 * UNIT)
 
 
+def curved_rows(pull_curve, push_curve):
+    """Operating points of a DAC whose two sides bend as sum - curve * sum^2."""
+    rows = []
+    for code in model_bench.source_codes():
+        if code >= 64:
+            total = UNIT * (code - 64)
+            current = BASE + total - pull_curve * total * total
+        else:
+            total = UNIT * (64 - code)
+            current = BASE - total + push_curve * total * total
+        rows.append({"code": code, "i_ramp": current, "i_thr": 79e-9, "i_comp": 25e-9,
+                     "vdd": 1.2, "temp": 27.0})
+    return rows
+
+
+@pytest.mark.parametrize("curves", [(1.2e6, 8e4), (-5e5, 3e5)])
+def test_curvatures_are_recovered(curves):
+    sources = model_bench.bias_sources(curved_rows(*curves), CORNER, BASE)
+    assert sources["i_pull_curve"] == pytest.approx(curves[0], rel=1e-6)
+    assert sources["i_push_curve"] == pytest.approx(curves[1], rel=1e-6)
+    assert sources["i_push_extra"] == pytest.approx(UNIT, rel=1e-9)
+    for bit in range(6):
+        assert sources[f"i_pull{bit}"] == pytest.approx(UNIT * 2 ** bit, rel=1e-9)
+        assert sources[f"i_push{bit}"] == pytest.approx(UNIT * 2 ** bit, rel=1e-9)
+    for row in curved_rows(*curves):
+        assert model_bench.ramp_current(sources, row["code"]) == pytest.approx(row["i_ramp"], rel=1e-12)
+
+
 def test_missing_code_fails():
     rows = [row for row in dac_rows() if row["code"] != 72]
     with pytest.raises(BenchError):
@@ -176,7 +204,7 @@ def test_worst_error_needs_every_code():
 
 def model_values():
     values = {"c_eff": 2.05e-12, "r_thr": 3.7e6, "i_thr": 79e-9, "td_a": 250e-9, "td_b": 4e-3,
-              "i_base": BASE, "i_push_extra": UNIT}
+              "i_base": BASE, "i_push_extra": UNIT, "i_push_curve": 8e4, "i_pull_curve": 1.2e6}
     for bit in range(6):
         values[f"i_push{bit}"] = UNIT * 2 ** bit
         values[f"i_pull{bit}"] = 1.02 * UNIT * 2 ** bit
