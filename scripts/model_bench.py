@@ -32,9 +32,9 @@ BIAS_SETTLE_US = 150
 CORE_SETTLE_US = 60
 CORE_STEP_WAIT_US = 2
 
-# whole circuit: the bias settles in 130 us, and a 32-code step within 20 us
+# whole circuit: the bias settles in 130 us, and a 32-code step is within 0.01% after 30 us
 TOP_SETTLE_US = 130
-TOP_STEP_WAIT_US = 20
+TOP_STEP_WAIT_US = 30
 
 SIMULATION_OPTIONS = ".options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear"
 TRANSIENT = ".tran 20n 1000u 0 50n"
