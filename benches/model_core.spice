@@ -1,6 +1,4 @@
 * core and phase generator on a copy of the ramp mirror, for the model's charge and delay
-* The script sets iramp, ithr and icomp, and alter of the gains of gramp, gthr and gcomp
-* changes them within a run.
 
 * supply ramp in 10 us through 10 ohm, and a 0 to 1 ramp that scales the fixture currents
 vsup vsrc 0 pwl(0 0 10u {vdd})
@@ -10,7 +8,8 @@ vscale scale 0 pwl(0 0 10u 1)
 * ramp mirror, a copy of the bias block's cascoded 17:17 mirror and its gate-area dummy
 * A twin output into a source at mid-ramp reads the ramp current, which is then free of
 * the switching spikes on the ramp node. The cascode gate comes from a copy of the bias
-* block's stack at its own 1.2 nA.
+* block's stack at its own 1.2 nA. The script sets iramp, ithr and icomp for each supply
+* and temperature, and steps the ramp current within a run by the gain of gramp.
 gramp ramp_in 0 scale 0 {iramp}
 xfr1 fr1c ramp_in vdd vdd sg13_lv_pmos w=17u l=20u ng=17 as=3.06p ad=3.06p ps=24.12u pd=24.12u
 xfr1c ramp_in vcp fr1c vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -183,6 +183,55 @@ reference cycles (31.25 ms, 0.1% a count). The bit is kept when the count is at 
 about 0.22 s, and the found code goes to the fuses and the trim pins. The trim logic itself is not built yet; the
 ``trim`` bench makes the same seven decisions on the transistor circuit in one transient.
 
+## Timed model
+
+`model/trimosc_model.sv` is a real-number model of the oscillator for Icarus Verilog (`iverilog -g2012`). Each
+half-period lasts Q_th/I_ramp + t_d, and clk_out toggles at its end. The code, supply and temperature are read at
+the start of each half-period, so a code change takes effect at the next half-period. The oscillator holds clk_out
+low while the supply is below 0.8 V or the code is unknown.
+
+| Port or parameter | Direction | Function |
+|---|---|---|
+| code[6:0] | in | trim code, as on the trim pins |
+| vdd | in, real | supply in volts |
+| temp | in, real | temperature in degrees Celsius |
+| clk_out | out | the oscillator's clock |
+| PARAMS | parameter | parameter file, which the plusarg `+trimosc_params=FILE` overrides |
+
+The parameter file has one `corner NAME VDD TEMP` line and lines `QUANTITY VDD TEMP VALUE` in SI units, one for
+each quantity at each simulated supply and temperature. `#` starts a comment. A quantity is interpolated linearly
+along the supply through the points at the corner's temperature, and along the temperature through the points at
+the corner's supply, and the two shifts from the corner's value add. Beyond the outer points the nearest segment
+is extended.
+
+| Quantity | Meaning |
+|---|---|
+| c_eff | charge to threshold over Vref, the timing capacitor with its switches, wiring and comparator input |
+| r_thr | Vref over the threshold current, the threshold resistor as the core sees it |
+| i_thr | threshold current |
+| i_base | ramp current at code 64 |
+| i_push_extra, i_push0 to i_push5 | the extra push unit and the six push bits, used below code 64 |
+| i_pull0 to i_pull5 | the six pull bits, used from code 64 up |
+| i_push_curve, i_pull_curve | curvature of each side (the side's sum S counts as S - curve·S²), optional |
+| td_a, td_b | delay to the next ramp, td_a + td_b·C_eff/I_ramp |
+
+The model bench (`signoff sim signoff/trimosc.toml model --corner C`) writes the file as `model.params` in its run
+folder. It takes every value from two block benches at the corner and at the far end of the supply and of the
+temperature range (at typical, 1.08 V and 70 C):
+
+- The bias and the DAC with their next stages' loads give the base current, the thirteen sources and the threshold
+  current from operating points at 17 codes. Each operating point starts from the node voltages of a settled 150 us
+  transient, because the reference also has a zero-current solution. Codes 0 and 127 give the two curvatures, which
+  come mostly from the pull units' NMOS mirror.
+- The drawn core and the phase generator run on a copy of the ramp mirror at the ramp currents of codes 32 and 96,
+  with the threshold and comparator currents of the bias bench. A twin output of the mirror reads the ramp current.
+  Each half-period is split at the reset's release and the crossing of Vref into the ramp (Q_th/I_ramp) and t_d.
+
+The bench then runs the model at codes 0, 32, 64, 96 and 127 and at code 64 at both far ends, and the whole circuit
+at the same points, the five codes stepped within one transient. The model's trim bench (`model_trim`) runs the trim
+logic of `rtl/trimosc_trim.sv` on the model at typical with full 1024-cycle windows of a 32.768 kHz reference,
+then simulates the whole circuit at the code that it finds.
+
 ## Using it
 
 You need the `signoff` command, which the project uses for its sign-off and which must be installed on the
@@ -207,8 +256,9 @@ The commands install what they need (pytest and the klayout Python module) on a 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
-| `benches/` | ngspice decks, one per figure group |
-| `scripts/` | the trim search and bias loop command benches and the clock measurements, with tests in `tests/` |
+| `benches/` | ngspice decks, one per figure group, and the fixtures that the model bench includes |
+| `scripts/` | the trim search, bias loop, model and model trim command benches and the clock measurements, with tests in `tests/` |
+| `model/` | the timed real-number model and its two Icarus testbenches, one for listed points and one around the trim logic |
 | `layout/` | the core's KLayout script, its plot script, and the project's own check of LU.b and the wide-metal spacing rules |
 | `crossings/` | the configuration of the corner crossings and the script that `make crossings` runs |
 | `tests/faults/` | the planted circuit and layout faults, patches that the sign-off applies to a copy |
