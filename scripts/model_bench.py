@@ -284,8 +284,8 @@ def ramp_current(sources, code):
 CORE_FIELDS = ("condition", "code", "period", "ramp_b", "ramp_a", "vref", "i_ramp", "vdd", "temp")
 
 
-def wait_for_edges(first_run, tfrom, edges):
-    """Control lines that run on until the given rising edges of clk_out after tfrom are in."""
+def wait_for_edges(first_run, tfrom, edges, kind="rise"):
+    """Control lines that run on until the given edges of clk_out after tfrom are in."""
     return [
         f"let tfrom = {tfrom}",
         "let stop_at = tfrom + 40u",
@@ -295,7 +295,7 @@ def wait_for_edges(first_run, tfrom, edges):
         "  stop when time > $&stop_at",
         *(["  if tries = 0", "    run", "  else", "    resume", "  end"] if first_run else ["  resume"]),
         "  let edge_check = 0",
-        f"  meas tran edge_check when v(clk_out)=$&vh rise={edges} td=$&tfrom",
+        f"  meas tran edge_check when v(clk_out)=$&vh {kind}={edges} td=$&tfrom",
         "  if edge_check > 0",
         "    break",
         "  end",
@@ -483,9 +483,10 @@ TOP_FIELDS = ("code", "freq", "vdd", "temp")
 
 
 def top_measure(code):
+    # A whole period from the first edge of either sense, which saves a quarter period on average.
     return [
-        "meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom",
-        "meas tran tb when v(clk_out)=$&vh rise=2 td=$&tfrom",
+        "meas tran ta when v(clk_out)=$&vh cross=1 td=$&tfrom",
+        "meas tran tb when v(clk_out)=$&vh cross=3 td=$&tfrom",
         "meas tran temp_now find v(temp_corner) at=$&tb",
         "let freq = 1/(tb - ta)",
         "let vdd_now = @vcorner[dc]",
@@ -517,11 +518,11 @@ def top_deck(header, netlist, runs):
             f"option temp={condition.temp}",
             f"let vh = {condition.vdd / 2}",
         ]
-        lines += wait_for_edges(True, f"{TOP_SETTLE_US}u", 2)
+        lines += wait_for_edges(True, f"{TOP_SETTLE_US}u", 3, "cross")
         lines += top_measure(codes[0])
         for code in codes[1:]:
             lines += alter_code(code)
-            lines += wait_for_edges(False, f"tb + {TOP_STEP_WAIT_US}u", 2)
+            lines += wait_for_edges(False, f"tb + {TOP_STEP_WAIT_US}u", 3, "cross")
             lines += top_measure(code)
         lines += ["destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
