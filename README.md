@@ -132,6 +132,10 @@ code change. Supply and temperature points each start from their own supply ramp
 100 us to settle after a supply step. The "alone" times are from `signoff sim signoff/trimosc.toml BENCH --corner C
 --samples 0` on the benches as committed, with one to six other simulations running.
 
+The model benches came after CI run 2. Alone at one corner, `model` takes 380 to 395 CPU seconds (about 70 in
+the bias and DAC bench and the core bench at three supplies and temperatures, 290 in the whole circuit), and
+`model_trim` takes 110 at typical. The DAC fault reruns `model` at typical.
+
 ## Drawn core
 
 The core (the two timing capacitors, the Vref filter, the threshold resistor, the switches and the comparator) is
@@ -162,7 +166,9 @@ drawn core.
 
 ## Known limitations
 
-- The model, the trim logic and its flow are not built, so their rows are open.
+- The trim logic and its flow are not built, so their rows are open.
+- The delay from the ramp crossing Vref to the next ramp's start is 558 ns at typical and 600 ns at slow in the
+  model's core bench, over its 450 ns budget, because of the comparator on the drawn core. The model carries it.
 - The comparator is slower on the drawn core (463 ns at typical against 227 ns on the schematic), over its 300 ns
   share of t_d, and its supply shift at fast in the comparator bench is 8.2 ns against 8 ns. The line row holds.
 - At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage misses its 40 pA
