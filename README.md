@@ -132,7 +132,7 @@ code change. Supply and temperature points each start from their own supply ramp
 100 us to settle after a supply step. The "alone" times are from `signoff sim signoff/trimosc.toml BENCH --corner C
 --samples 0` on the benches as committed, with one to six other simulations running.
 
-The model benches came after CI run 2. Alone at one corner, `model` takes 380 to 395 CPU seconds (about 70 in
+The model benches came after CI run 2. Alone at one corner, `model` takes 380 to 395 CPU seconds (about 100 in
 the bias and DAC bench and the core bench at three supplies and temperatures, 290 in the whole circuit), and
 `model_trim` takes 110 at typical. The DAC fault reruns `model` at typical.
 
