@@ -20,8 +20,6 @@ TEMP_RANGE = (0.0, 70.0)
 CODES = (0, 32, 64, 96, 127)
 ROW_CODES = (0, 64, 127)
 CORE_CODES = (32, 96)
-NOMINAL_SHARE = 1.05
-RAMP_MID_V = 0.15
 DESIGN_I_THR = 80e-9
 AGREEMENT = 0.01
 
@@ -44,6 +42,8 @@ Condition = namedtuple("Condition", "name vdd temp")
 PUSH_BITS = [f"i_push{bit}" for bit in range(6)]
 PULL_BITS = [f"i_pull{bit}" for bit in range(6)]
 SOURCES = ["i_base", "i_push_extra"] + PUSH_BITS + PULL_BITS
+CURVES = ["i_push_curve", "i_pull_curve"]
+CURVE_ITERATIONS = 50
 
 
 class BenchError(Exception):
@@ -127,10 +127,6 @@ def check_condition(row, condition):
 # bias and DAC bench
 
 BIAS_FIELDS = ("code", "i_ramp", "i_thr", "i_comp", "vdd", "temp")
-
-
-CURVES = ["i_push_curve", "i_pull_curve"]
-CURVE_ITERATIONS = 50
 
 
 def source_codes():
