@@ -174,7 +174,6 @@ module trimosc_model #(
   endfunction
 
   // Oscillate, taking the code, supply and temperature at the start of each half-period.
-
   initial begin
     params_path = PARAMS;
     void'($value$plusargs("trimosc_params=%s", params_path));
