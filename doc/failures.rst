@@ -288,3 +288,31 @@ narrow-width shift of the half-width devices is the likely cause, as it was for 
 been separated yet. Full-width halves would remove it and change the drawn comparator, so the row is on the
 pending list. The whole circuit's line sensitivity at fast is 0.23%/V on the drawn core. Runs: bench
 ``comp_delay`` at tt before and after the split, and CI run 1 at c8f853b for the fast corner.
+
+Model's DAC taken as a plain sum
+--------------------------------
+
+The first model added its thirteen DAC sources, each measured alone from code 64, and ran 0.30% fast at code 127
+while codes 0 to 96 agreed within 0.04%. Operating points of the bias with the DAC showed the cause: at code 127
+the ramp current is 0.28% below the sum of the six pull bits, and at code 0 it is 0.036% above the push sum. The
+pull units reach ramp_in through one NMOS mirror whose diode moves about 100 mV over the pull range, so its gain
+falls as the pulled current grows. The model now bends each side's sum by its own curvature (sum - curve·sum²),
+which the model bench fits from codes 0 and 127. The operating points at codes 16 and 112, which the fit does
+not use, then agree within 0.003%, and code 127 within 0.03%. Runs: bench ``model`` at tt before and after the
+fix, and a copy of its bias deck with codes 0, 16, 112 and 127 added.
+
+Whole-circuit code steps measured too early
+-------------------------------------------
+
+The model bench first measured each stepped code 20 us after the step. A deck that stepped from code 96 to
+127 and then kept measuring showed the first period 0.023% slow and the later ones equal within 0.001%. A code
+measured after a step that was itself unsettled read up to 0.06% slow. The bench now waits 30 us, as the trim
+bench does. Runs: a copy of the bench's whole-circuit deck at tt with five periods after the step.
+
+Edge wait restarting the transient
+----------------------------------
+
+The model bench's first cut waited for its edges with a loop that called ``run`` on every pass instead of the
+first, so each check restarted the transient from time zero. The whole-circuit deck took 8 CPU-minutes before
+it was stopped. The loop now runs once and resumes afterwards, as the trim bench's does. Run: bench ``model`` at
+tt, stopped.
