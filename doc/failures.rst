@@ -298,7 +298,7 @@ the ramp current is 0.28% below the sum of the six pull bits, and at code 0 it i
 pull units reach ramp_in through one NMOS mirror whose diode moves about 100 mV over the pull range, so its gain
 falls as the pulled current grows. The model now bends each side's sum by its own curvature (sum - curve·sum²),
 which the model bench fits from codes 0 and 127. The operating points at codes 16 and 112, which the fit does
-not use, then agree within 0.003%, and code 127 within 0.03%. Runs: bench ``model`` at tt before and after the
+not use, then agree within 0.004%, and code 127 within 0.03%. Runs: bench ``model`` at tt before and after the
 fix, and a copy of its bias deck with codes 0, 16, 112 and 127 added.
 
 Whole-circuit code steps measured too early
