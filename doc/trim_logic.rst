@@ -83,8 +83,8 @@ has stopped. You run it with ``signoff sim signoff/trimosc.toml logic_bench --co
 prints each case and its verdict, then ``failures`` (the missed checks of every case).
 
 The model's cases take the parameter set of each corner from ``tests/cases/`` and write a copy into the
-run folder, scaled in frequency where the case asks. Note that those three sets are still hand-typed
-stand-ins in the model bench's format.
+run folder, scaled in frequency where the case asks. Each set is the ``model.params`` that a named run of the
+model bench wrote at that corner, and its first line names the run.
 
 .. list-table::
    :header-rows: 1
