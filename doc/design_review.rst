@@ -3,9 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and the architecture was changed for each finding below.
 A second reading of the plan raised three more cases, listed after the table, and a review of the changed plan
-raised findings 9 to 13. The last column names the bench
-or row that covers each case now, or the part of the plan that will cover it once that part is built. The rows
-named here are in ``signoff/trimosc.toml``, and those not built yet are in ``signoff/pending``.
+raised findings 9 to 13. The last column names the bench or row that covers each case. The rows named here are
+in ``signoff/trimosc.toml``, and those still unmet are in ``signoff/pending`` with their best figures.
 
 Findings of the first review
 ----------------------------
@@ -43,8 +42,9 @@ Findings of the first review
        which do not follow the cap_cmim corner, and so misses 0.3% at typical.
      - serious
      - The model uses the charge to threshold Q_th, measured by a core ramp bench at codes 32 and 96.
-     - Not built yet. The model and its benches are on the pending list, with the rows
-       ``model_error_tt`` and ``model_error``.
+     - ``model`` takes C_eff, and so Q_th, from its core bench on the drawn core at the ramp currents of codes
+       32 and 96, and compares the model with the transistors (rows ``model_error_tt`` and ``model_error``).
+       C_eff reads 2.066 pF at typical, 3.3% above the drawn 2 pF.
    * - 4
      - A slew-limited comparator edge meeting a Schmitt threshold that moves with VDD costs 21 to 29 ns a
        period, or 0.4 to 0.6%/V, against the 0.24% that the line row leaves over the supply range.
@@ -62,7 +62,10 @@ Findings of the first review
      - serious
      - The bit is kept when the count is at most 1026, and the model's own target is 0.2% at every code.
      - The transistor search applies this rule (``function_tt`` and ``function``), and its unit tests replay
-       it. The model search and ``freq_at_model_code`` are not built yet and are pending.
+       it. ``rtl/trimosc_trim.sv`` keeps a bit at a count of at most 1026, ``logic_bench`` checks it with
+       windows of exactly 1026 and 1027 edges, and the planted fault ``tests/faults/keep_rule_below_1026.patch`` must fail
+       that bench. ``model_trim`` runs the logic on the model and the transistors at its code (row
+       ``freq_at_model_code``).
    * - 6
      - The reset switch of the ramping capacitor sits at Vgs = 0 with up to 0.3 V across it and can leak 0.1
        to 0.4 nA at fast, 70 C. With the resistor's own coefficient, the drift lands near -1.1 to -1.8%.
@@ -80,7 +83,9 @@ Findings of the first review
      - serious
      - A window-closed toggle from the oscillator domain gates the read. A 16-cycle time-out, a count under 256,
        or a result of 0 or 127 asserts error and keeps the fuse code.
-     - Not built yet. The trim logic, its bench with these cases and its reset test are pending.
+     - ``logic_bench`` cases ``osc_stopped_low``, ``osc_stopped_high``, ``osc_stops_mid_search``,
+       ``too_fast_for_span``, ``too_slow_for_span`` and ``count_below_256`` (row ``trim_logic_bench``), and
+       ``reset_test`` (row ``trim_logic_reset``).
    * - 8
      - With 127 unit instances in the DAC and a 1 ns step, a full transient takes about 750 s, so CI would
        take hours.
@@ -112,8 +117,9 @@ Cases of the second reading
        code 32 when push and pull units differ by 3%.
      - The model takes the six pull currents, the six push currents and the extra push unit separately,
        selected by the MSB, and is also compared with the transistors at codes 32 and 96.
-     - ``dac`` already prints the thirteen currents. The model is not built yet; the rule stands in its
-       pending row.
+     - ``model`` takes the thirteen currents from its bias and DAC bench, with a curvature for each side of
+       code 64, and compares the model at codes 32 and 96 as well (rows ``model_code32_tt``,
+       ``model_code96_tt``, ``model_code32`` and ``model_code96``).
    * - 3
      - A kick on Vref from the input swap has the same sign in both half-periods, so it adds to the period
        instead of cancelling. An overlap in the swap joins Vref to the grounded capacitor.
@@ -151,21 +157,24 @@ working by hand from the first cut's figures.
      - serious
      - The model's own rows are 0.2% at typical at all five compared codes and at the code that the model's
        search finds.
-     - Not built yet. The model bench and ``model_trim`` are on the pending list.
+     - ``model`` rows ``model_code0_tt`` to ``model_code127_tt`` hold the model within 0.2% at typical at the
+       five codes, and ``model_trim`` row ``model_trim_own`` at the code that the search finds.
    * - 11
      - A window of fixed length catches floor(x) or floor(x)+1 edges depending on phase, so an oracle that
        computes the count from the model's frequency fails a correct design most of the time.
      - serious
      - The logic bench counts the clk_osc edges in each window itself, with directed cases of exactly 1026
        and 1027 edges.
-     - Not built yet. The trim logic and its bench are on the pending list.
+     - ``logic_bench`` counts the clk_osc edges inside every window itself and checks each decision against
+       that count, with the cases ``count_1026`` and ``count_1027``.
    * - 12
      - Every compared point of the model lies where that corner's parameters were measured, so a supply or
        temperature term of the wrong sign reaches no compared figure.
      - serious
      - The model bench also runs the transistor top at code 64 at the other end of the corner's supply and
        temperature ranges.
-     - Not built yet. The model bench is on the pending list.
+     - ``model`` rows ``model_supply_end_tt``, ``model_temp_end_tt``, ``model_supply_end`` and
+       ``model_temp_end``.
    * - 13
      - A DNL row of 1 LSB keeps the DAC monotonic but not the trimmed accuracy. A sample with a +0.8 LSB
        step just above its trim code makes the search return about -0.72%.
