@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all setup run test unit layout layout-png rules signoff crossings mismatch-trim pending clean
+.PHONY: all setup run test unit layout layout-png rules logic-netlist logic-netlist-update flow signoff crossings mismatch-trim pending clean
 
 all: test
 
@@ -34,7 +34,18 @@ layout-png: layout
 rules: setup layout
 	$(PYTHON) layout/check_rules.py build/gds/trimosc_core.gds trimosc_core
 
-signoff: setup layout
+# synthesise the trim logic and write it as SPICE of the kit's cells; signoff compares the committed copy
+logic-netlist:
+	$(PYTHON) flow/logic_spice.py --out build/logic/trimosc_trim.spice
+
+logic-netlist-update: logic-netlist
+	cp build/logic/trimosc_trim.spice spice/trimosc_trim.spice
+
+# place and route the trim logic with the stock flow, into build/flow
+flow:
+	bash flow/run.sh
+
+signoff: setup layout logic-netlist
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
