@@ -4,6 +4,8 @@ cowrtc_trimosc supply power with the trim logic idle
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
+* KLU solves the larger matrix of the logic's cells about 20% faster than Sparse.
+.options klu
 .tran 20n 600u 0 50n
 
 * supply ramp in 10 us through 10 ohm
@@ -76,6 +78,12 @@ while tries < 40
   let tries = tries + 1
 end
 
+* stop without figures when clk_out gave no third edge
+if edge_check = 0
+  echo "power: clk_out gave no third rising edge after 130 us"
+  quit 1
+end
+
 * average supply power over two periods
 meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
 meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
@@ -85,7 +93,7 @@ meas tran ilogic avg i(vlogic) from=$&ta to=$&tb
 let power_uw = -iavg*2*vh*1e6
 let logic_power_uw = ilogic*2*vh*1e6
 
-* read the logic's outputs at the end of the window
+* read the logic's outputs and the trim pins at the end of the window
 meas tran busy_end find v(busy) at=$&tb
 meas tran done_end find v(done) at=$&tb
 meas tran error_end find v(error) at=$&tb
@@ -116,14 +124,14 @@ end
 echo "freq_khz = $&freq_khz"
 echo "trim_code = $&trim_code"
 echo "logic_power_uw = $&logic_power_uw"
-if idle = 1
-  if trim_code = fuse_code
-    echo "power_uw = $&power_uw"
-  else
-    echo "power: the trim pins read $&trim_code, not the fuse code"
-  end
-else
+if idle = 0
   echo "power: the trim logic is not idle"
+  quit 1
 end
+if trim_code <> fuse_code
+  echo "power: the trim pins read $&trim_code, the fuse code is $&fuse_code"
+  quit 1
+end
+echo "power_uw = $&power_uw"
 .endc
 .end

@@ -199,6 +199,9 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 | `make layout` | draws the core into `build/gds/trimosc_core.gds` (needs `$PYTHON_EXE` with the klayout module); `make test` runs it first |
 | `make layout-png` | draws the core and plots it to `doc/layout_core.png` |
 | `make mismatch-trim` | runs the trim search on 16 fixed-seed mismatch samples at typical, outside CI (about 80 CPU-minutes) |
+| `make flow` | places and routes the trim logic with the stock OpenROAD flow in `build/flow` and prints its slacks and route violations |
+| `make logic-netlist` | synthesises the trim logic and writes it as SPICE of the kit's cells to `build/logic/trimosc_trim.spice`; `make test` runs it first |
+| `make logic-netlist-update` | does the same and copies the result over `spice/trimosc_trim.spice`, which you must do and commit after every change to the RTL |
 
 The commands install what they need (pytest and the klayout Python module) on a fresh machine.
 
@@ -206,7 +209,8 @@ The commands install what they need (pytest and the klayout Python module) on a 
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
+| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, the trim logic's netlist is written by `flow/logic_spice.py`, and the others are edited by hand |
+| `flow/` | the stock flow's configuration and constraints for the trim logic, its run script, the timing script of the routed layout, and the netlist writer |
 | `benches/` | ngspice decks, one per figure group |
 | `scripts/` | the trim search and bias loop command benches and the clock measurements, with tests in `tests/` |
 | `layout/` | the core's KLayout script, its plot script, and the project's own check of LU.b and the wide-metal spacing rules |
