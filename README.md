@@ -110,6 +110,48 @@ on the schematic core before the reference's cascode, found codes 55 to 58 (sigm
 from -0.24% to +0.28% (sigma 0.20%), against ±0.6%. The nominal part found code 57 at +0.10%. It took 79 CPU-minutes
 (28 minutes on three threads).
 
+### Trim logic layout
+
+The trim logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, or the `flow` bench), which
+repairs and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on
+every delay. clk_ref is timed at 32.768 kHz and clk_osc at 60 kHz, above the fastest oscillator (54.1 kHz at code
+127 at the fast corner). The two clocks are declared asynchronous, because every crossing passes a two-flop
+synchroniser or is read only after a synchronised toggle. The slacks are taken from the finished layout with its
+extracted wiring. The figures below come from `signoff sim signoff/trimosc.toml flow --corner tt --samples 0` on
+the trim logic of commit 31d2e35.
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| Worst setup slack | at least 0 ns | 16664.0 ns | 16665.5 ns |
+| Worst hold slack | at least 0 ns | 0.271 ns | 0.123 ns |
+| Detailed-route violations | 0 | 0 | |
+| Cells without fill (from synthesis) | | 445 (383) | |
+| Cell area without fill (from synthesis) | | 6370 um2 (5788 um2) | |
+
+The setup slack is almost the whole clk_osc period, because the longest path takes about 3 ns. The flow adds 62
+cells to the synthesised netlist: the clock trees, hold buffers and port buffers. Its `make lvs` fails as
+installed, so the logic's layout is not compared with its netlist.
+
+### Power with the trim logic
+
+The power bench simulates the oscillator top and the trim logic in one transient, with the logic on transistors
+as its synthesised netlist of the kit's cells (`spice/trimosc_trim.spice`). The logic is held in reset for the
+first 20 us and then idles, with clk_osc taken from clk_out, clk_ref held low, start low and fuse_code at 64,
+which the logic passes to the trim pins. The bench prints no power unless busy, done and error are low and the
+trim pins read the fuse code. Power is averaged over two periods from 130 us, as in the period bench. The
+figures come from `signoff sim signoff/trimosc.toml power --corner tt --samples 0` and the same command for the
+period bench, at typical.
+
+| Figure | Limit | tt |
+|---|---|---|
+| Power, oscillator and idle trim logic | at most 0.8 uW | 0.570 uW |
+| Share of the trim logic | | 0.066 uW (54.6 nA) |
+| Power of the oscillator alone (period bench) | | 0.504 uW |
+
+The logic draws 54.6 nA, more than the 40 nA of its budget, which was estimated from the Liberty leakage alone.
+The netlist leaves out the 62 cells that the flow adds. The bench takes 1297 CPU-seconds, about 17 times the
+period bench, because every cell's transistors are evaluated at every time step of the oscillator.
+
 ### CPU time
 
 CI run 2 took 23 minutes of wall time on 8 cores and 175 CPU-minutes of user time, against the 150 CPU-minutes that
