@@ -204,7 +204,9 @@ drawn core.
 
 ## Known limitations
 
-- The model, the trim logic and its flow are not built, so their rows are open.
+- The model and the trim logic's benches are not built, so their rows are open.
+- The power bench takes about 22 CPU-minutes at typical, because the trim logic's 383 cells run on transistors
+  through the oscillator's whole start-up. Its time-out is raised to 60 minutes.
 - The comparator is slower on the drawn core (463 ns at typical against 227 ns on the schematic), over its 300 ns
   share of t_d, and its supply shift at fast in the comparator bench is 8.2 ns against 8 ns. The line row holds.
 - At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage misses its 40 pA
