@@ -32,6 +32,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Repair once the SDC is read again on the built tree
+# The stock flow unsets SDC_FILE before the hook runs, so the hook takes the path under its own name.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TRIMOSC_ROOT)/flow/post_cts.tcl
 export TRIMOSC_SDC = $(SDC_FILE)
