@@ -110,6 +110,48 @@ on the schematic core before the reference's cascode, found codes 55 to 58 (sigm
 from -0.24% to +0.28% (sigma 0.20%), against ±0.6%. The nominal part found code 57 at +0.10%. It took 79 CPU-minutes
 (28 minutes on three threads).
 
+### Trim logic layout
+
+The trim logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, or the `flow` bench), which
+repairs and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on
+every delay. clk_ref is timed at 32.768 kHz and clk_osc at 60 kHz, above the fastest oscillator (54.1 kHz at code
+127 at the fast corner). The two clocks are declared asynchronous, because every crossing passes a two-flop
+synchroniser or is read only after a synchronised toggle. The slacks are taken from the finished layout with its
+extracted wiring. The figures below come from `signoff sim signoff/trimosc.toml flow --corner tt --samples 0` on
+the trim logic of commit 31d2e35.
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| Worst setup slack | at least 0 ns | 16664.0 ns | 16665.5 ns |
+| Worst hold slack | at least 0 ns | 0.271 ns | 0.123 ns |
+| Detailed-route violations | 0 | 0 | |
+| Cells without fill (from synthesis) | | 445 (383) | |
+| Cell area without fill (from synthesis) | | 6370 um2 (5788 um2) | |
+
+The setup slack is almost the whole clk_osc period, because the longest path takes about 3 ns. The flow adds 62
+cells to the synthesised netlist: the clock trees, hold buffers and port buffers. Its `make lvs` fails as
+installed, so the logic's layout is not compared with its netlist.
+
+### Power with the trim logic
+
+The power bench simulates the oscillator top and the trim logic in one transient, with the logic on transistors
+as its synthesised netlist of the kit's cells (`spice/trimosc_trim.spice`). The logic is held in reset for the
+first 20 us and then idles, with clk_osc taken from clk_out, clk_ref held low, start low and fuse_code at 64,
+which the logic passes to the trim pins. The bench prints no power unless busy, done and error are low and the
+trim pins read the fuse code. Power is averaged over two periods from 130 us, as in the period bench. The
+figures come from `signoff sim signoff/trimosc.toml power --corner tt --samples 0` and the same command for the
+period bench, at typical.
+
+| Figure | Limit | tt |
+|---|---|---|
+| Power, oscillator and idle trim logic | at most 0.8 uW | 0.570 uW |
+| Share of the trim logic | | 0.066 uW (54.6 nA) |
+| Power of the oscillator alone (period bench) | | 0.504 uW |
+
+The logic draws 54.6 nA, more than the 40 nA of its budget, which was estimated from the Liberty leakage alone.
+The netlist leaves out the 62 cells that the flow adds. The bench takes 1297 CPU-seconds, about 17 times the
+period bench, because every cell's transistors are evaluated at every time step of the oscillator.
+
 ### CPU time
 
 CI run 2 took 23 minutes of wall time on 8 cores and 175 CPU-minutes of user time, against the 150 CPU-minutes that
@@ -166,9 +208,10 @@ drawn core.
 
 ## Known limitations
 
-- The trim logic and its flow are not built, so their rows are open.
 - The delay from the ramp crossing Vref to the next ramp's start is 558 ns at typical and 600 ns at slow in the
   model's core bench, over its 450 ns budget, because of the comparator on the drawn core. The model carries it.
+- The power bench takes about 22 CPU-minutes at typical, because the trim logic's 383 cells run on transistors
+  through the oscillator's whole start-up. Its time-out is raised to 60 minutes.
 - The comparator is slower on the drawn core (463 ns at typical against 227 ns on the schematic), over its 300 ns
   share of t_d, and its supply shift at fast in the comparator bench is 8.2 ns against 8 ns. The line row holds.
 - At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage misses its 40 pA
@@ -254,6 +297,9 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 | `make layout` | draws the core into `build/gds/trimosc_core.gds` (needs `$PYTHON_EXE` with the klayout module); `make test` runs it first |
 | `make layout-png` | draws the core and plots it to `doc/layout_core.png` |
 | `make mismatch-trim` | runs the trim search on 16 fixed-seed mismatch samples at typical, outside CI (about 80 CPU-minutes) |
+| `make flow` | places and routes the trim logic with the stock OpenROAD flow in `build/flow` and prints its slacks and route violations |
+| `make logic-netlist` | synthesises the trim logic and writes it as SPICE of the kit's cells to `build/logic/trimosc_trim.spice`; `make test` runs it first |
+| `make logic-netlist-update` | does the same and copies the result over `spice/trimosc_trim.spice`, which you must do and commit after every change to the RTL |
 
 The commands install what they need (pytest and the klayout Python module) on a fresh machine.
 
@@ -261,9 +307,11 @@ The commands install what they need (pytest and the klayout Python module) on a 
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, and the others are edited by hand |
-| `benches/` | ngspice decks, one per figure group, and the fixtures that the model bench includes |
-| `scripts/` | the trim search, bias loop, model and model trim command benches and the clock measurements, with tests in `tests/` |
+| `spice/` | one subcircuit per block and the top level `trimosc`; the bias and DAC netlists are typed out by the script of the same name beside them, the trim logic's netlist is written by `flow/logic_spice.py`, and the others are edited by hand |
+| `rtl/` | the trim logic |
+| `flow/` | the stock flow's configuration and constraints for the trim logic, its run script, the timing script of the routed layout, and the netlist writer |
+| `benches/` | ngspice decks, one per figure group, the fixtures that the model bench includes, and the Icarus testbenches of the trim logic and of the model's sweep |
+| `scripts/` | the trim search, bias loop, model, model trim and logic command benches, the clock measurements and the datasheet's plot script, with tests in `tests/` |
 | `model/` | the timed real-number model and its two Icarus testbenches, one for listed points and one around the trim logic |
 | `layout/` | the core's KLayout script, its plot script, and the project's own check of LU.b and the wide-metal spacing rules |
 | `crossings/` | the configuration of the corner crossings and the script that `make crossings` runs |
