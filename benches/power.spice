@@ -57,9 +57,11 @@ save v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 save v(fuse6) v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
 let vh = @vcorner[dc]/2
 
-* run until two whole periods have passed after 130 us
-let tfrom = 130u
-let stop_at = 170u
+* run until one whole period has passed after 100 us
+* The reference has settled by 60 us and the period is within 1% by 90 us at typical, which is
+* close enough for an average current, and the logic's cells make every microsecond costly.
+let tfrom = 100u
+let stop_at = 140u
 let tries = 0
 while tries < 40
   delete all
@@ -70,7 +72,7 @@ while tries < 40
     resume
   end
   let edge_check = 0
-  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+  meas tran edge_check when v(clk_out)=$&vh rise=2 td=$&tfrom
   if edge_check > 0
     break
   end
@@ -78,16 +80,16 @@ while tries < 40
   let tries = tries + 1
 end
 
-* stop without figures when clk_out gave no third edge
+* stop without figures when clk_out gave no second edge
 if edge_check = 0
-  echo "power: clk_out gave no third rising edge after 130 us"
+  echo "power: clk_out gave no second rising edge after 100 us"
   quit 1
 end
 
-* average supply power over two periods
+* average supply power over one period
 meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
-meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
-let freq_khz = 2/(tb-ta)/1000
+meas tran tb when v(clk_out)=$&vh rise=2 td=$&tfrom
+let freq_khz = 1/(tb-ta)/1000
 meas tran iavg avg i(vsup) from=$&ta to=$&tb
 meas tran ilogic avg i(vlogic) from=$&ta to=$&tb
 let power_uw = -iavg*2*vh*1e6

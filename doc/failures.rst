@@ -316,3 +316,21 @@ The model bench's first cut waited for its edges with a loop that called ``run``
 first, so each check restarted the transient from time zero. The whole-circuit deck took 8 CPU-minutes before
 it was stopped. The loop now runs once and resumes afterwards, as the trim bench's does. Run: bench ``model`` at
 tt, stopped.
+
+Synthesis with no clock period
+------------------------------
+
+The first flow run synthesised the trim logic with ABC reading a clock period of 0 ps, because the constraint
+file gives the periods through Tcl variables that the flow's period reader does not evaluate. ABC then sized for
+speed on every path. The configuration now sets ``ABC_CLOCK_PERIOD_IN_PS`` and ``ABC_AREA``. Run: ``flow/run.sh``
+by hand before the fix.
+
+Power bench past its time-out
+-----------------------------
+
+With the trim logic's cells on transistors, the first power bench ran into signoff's 30-minute limit with the
+default sparse solver, because every one of the logic's 383 cells is evaluated at every time step of the
+oscillator. KLU saved about 20%, which left 1297 CPU-s at typical (0.570 uW), and the limit was raised to 60
+minutes. The bench now measures its power over one period from 100 us instead of two from 130 us, because an
+average current needs only 1% settling, and takes 853 CPU-s (0.573 uW). Runs: bench ``power`` at tt before and
+after each change.

@@ -210,7 +210,7 @@ drawn core.
 
 - The delay from the ramp crossing Vref to the next ramp's start is 558 ns at typical and 600 ns at slow in the
   model's core bench, over its 450 ns budget, because of the comparator on the drawn core. The model carries it.
-- The power bench takes about 22 CPU-minutes at typical, because the trim logic's 383 cells run on transistors
+- The power bench takes about 14 CPU-minutes at typical, because the trim logic's 383 cells run on transistors
   through the oscillator's whole start-up. Its time-out is raised to 60 minutes.
 - The comparator is slower on the drawn core (463 ns at typical against 227 ns on the schematic), over its 300 ns
   share of t_d, and its supply shift at fast in the comparator bench is 8.2 ns against 8 ns. The line row holds.
