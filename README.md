@@ -24,10 +24,10 @@ current, and a binary search on a tester's 32.768 kHz reference finds the code t
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration, made by `.ci/run` on a clean clone at
-commit 2e21dac (run 2 of this work; run 1 at c8f853b gave the same figures and failed only on the comparator's
-supply shift at fast, which was then listed). `signoff/trimosc.toml` ended SIGNOFF OPEN: every row that failed
-is on the pending list, because the model and the trim logic are not built yet and four block rows are unmet.
-`signoff/trimosc_core.toml` ended SIGNOFF PASS. Nothing here is signed off yet. Corners are typical (tt, 1.2 V,
+commit 7e42063 (CI run 3, on two cores with `taskset -c 0,1`). Runs 1 and 2 at c8f853b and 2e21dac gave the same
+figures for the benches that they shared. `signoff/trimosc.toml` ended SIGNOFF OPEN: every row that failed is on
+the pending list (four block rows of the delay budget and the supply-dip recovery), and all four planted faults
+were caught. `signoff/trimosc_core.toml` ended SIGNOFF PASS. Nothing here is signed off yet. Corners are typical (tt, 1.2 V,
 27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C).
 
 The core (C1, C2, the Vref filter, the threshold resistor, the switches and the comparator) is simulated as its
@@ -42,14 +42,17 @@ estimated wire loads between the blocks.
 | Frequency at code 127 | at least 36.0 kHz | 43.85 kHz | 36.52 kHz | 54.13 kHz |
 | Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.22% | -0.40% | -0.09% |
 | Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.14%/V | 0.59%/V | 0.23%/V |
-| Power, logic idle | at most 0.8 uW | 0.504 uW | | |
+| Power, trim logic idle on transistors | at most 0.8 uW | 0.573 uW | | |
 | Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 85.6 us | 109.6 us | 68.3 us |
 | Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 42.6 us | 29.8 us | 18.8 us |
 | Code 0 and code 127, 16 mismatch samples | as above | 21.83 to 22.68 kHz and 43.01 to 44.71 kHz | | |
 | Untrimmed spread, 16 mismatch samples | stretch | 0.89% sigma/mean | | |
 | Comparator offset, raw and after chopping, 16 samples | stretch | 4.68 mV and 0.49 mV sigma | | |
 | Period jitter, estimate from .noise | stretch | not measured (pending) | | |
-| Model against transistors | 0.3% tt, 1% corners | not built | | |
+| Model against transistors, codes 0, 64 and 127 | 0.3% tt, 1% corners | 0.029% | 0.017% | 0.038% |
+| Frequency at the code that the trim logic finds on the model | within ±0.6% | +0.043% (code 62) | | |
+| Trim logic bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | |
+| Trim logic worst setup and hold slack, slow and fast, route violations | at least 0 ns, 0 | 16664 ns, 0.123 ns, 0 | | |
 
 The blocks are also held to their shares of the architecture's budgets in the same run.
 
@@ -154,29 +157,27 @@ period bench, because every cell's transistors are evaluated at every time step 
 
 ### CPU time
 
-CI run 2 took 23 minutes of wall time on 8 cores and 175 CPU-minutes of user time, against the 150 CPU-minutes that
-a 2-core machine allows (on the pending list). Under that load every simulation runs about twice as slowly as
-alone. The table gives each bench's time in that run, summed over its corners and samples, from the time stamps of
-its run folders.
+CI run 3 took 91.7 minutes of wall time on two cores and 176.7 CPU-minutes of user time (`/usr/bin/time` on
+`.ci/run`), against the 150 CPU-minutes allowed (on the pending list). It lands within the 120 minutes that a
+2-core machine allows. The table gives each bench's time in that run, summed over its corners and samples, from
+the time stamps of its run folders. They sum to 10104 s, and the four planted faults took 417 s more.
 
-| Bench | Time in CI run 2 | Alone, one corner | Bench | Time in CI run 2 | Alone, one corner |
-|---|---|---|---|---|---|
-| span (3 corners, 16 samples) | 3172 s | 73 s (slow) | comp_delay | 431 s | 126 s |
-| period (3 corners, 16 samples) | 1715 s | 66 s (tt) | dac (3 corners, 16 samples) | 464 s | 20 s |
-| trim | 1300 s | 197 s (tt) | jitter | 128 s | |
-| drift | 1158 s | 213 s (tt) | power | 109 s | |
-| startup | 1121 s | 248 s (slow) | bias_states | 71 s | 21 s |
-| line | 1088 s | 260 s (slow) | phase_delay, bias_loop, bias_startup, core_leak | 34 s | |
+| Bench | CPU time | Bench | CPU time |
+|---|---|---|---|
+| span (3 corners, 16 samples) | 2007 s | comp_delay | 409 s |
+| period (3 corners, 16 samples) | 1472 s | dac (3 corners, 16 samples) | 392 s |
+| model (3 corners) | 1067 s | flow | 135 s |
+| startup | 898 s | jitter | 131 s |
+| line | 860 s | model_trim | 97 s |
+| drift | 858 s | logic_bench | 67 s |
+| power (with the trim logic's cells) | 831 s | bias_states | 64 s |
+| trim | 784 s | phase_delay, bias_loop, bias_startup, core_leak, reset_test | 32 s |
 
 Each whole-circuit bench stops once the edges that it measures are in. It measures two periods from 130 us after
 the supply ramp, where the period is within 0.01% of its final value at every corner, and waits 30 us after each
 code change. Supply and temperature points each start from their own supply ramp, because the bias needs about
-100 us to settle after a supply step. The "alone" times are from `signoff sim signoff/trimosc.toml BENCH --corner C
---samples 0` on the benches as committed, with one to six other simulations running.
-
-The model benches came after CI run 2. Alone at one corner, `model` takes 380 to 395 CPU seconds (about 100 in
-the bias and DAC bench and the core bench at three supplies and temperatures, 290 in the whole circuit), and
-`model_trim` takes 110 at typical. The DAC fault reruns `model` at typical.
+100 us to settle after a supply step. The power bench measures one period from 100 us, because the trim logic's
+383 cells make each of its steps about 14 times as costly.
 
 ## Drawn core
 
@@ -200,7 +201,7 @@ ngspice comparison of both strings at typical, run outside the sign-off). The in
 half-width devices each, which moved the comparator delay at typical from 239.5 ns to 249.8 ns and its supply
 shift from 0.94 ns to 0.38 ns (`signoff sim signoff/trimosc.toml comp_delay --corner tt` before and after).
 
-`signoff run signoff/trimosc_core.toml` in CI run 2 ended in SIGNOFF PASS: no DRC violation, an LVS match of 105
+`signoff run signoff/trimosc_core.toml` in CI run 3 ended in SIGNOFF PASS: no DRC violation, an LVS match of 105
 devices and 12 ports, 1045 fF of extracted wiring, the core's leakage rows on the extracted netlist at all three
 corners (in the block table above), and the planted layout fault (an input-pair finger's gate moved onto the
 other input) caught by LVS. `make rules` in the same run measured no LU.b or wide-metal spacing violation on the
@@ -229,8 +230,10 @@ drawn core.
 The tester feeds its 32.768 kHz reference while the trim code is searched from the MSB down. For each bit the
 trial code is loaded, the oscillator settles for 8 reference cycles, and its rising edges are counted over 1024
 reference cycles (31.25 ms, 0.1% a count). The bit is kept when the count is at most 1026. The seven steps take
-about 0.22 s, and the found code goes to the fuses and the trim pins. The trim logic itself is not built yet; the
-``trim`` bench makes the same seven decisions on the transistor circuit in one transient.
+about 0.22 s, and the found code goes to the fuses and the trim pins. `rtl/trimosc_trim.sv` carries out the search,
+and `doc/trim_logic.rst` describes it with its testbench. The ``trim`` bench makes the same seven decisions on the
+transistor circuit in one transient. The datasheet, `doc/datasheet.rst`, tells you how to use the macro, the trim
+logic and the model.
 
 ## Timed model
 
