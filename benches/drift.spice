@@ -4,6 +4,7 @@ cowrtc_trimosc temperature drift at the corner's trimmed code
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
+.options klu
 .tran 20n 900u 0 50n
 
 .control
@@ -72,35 +73,32 @@ foreach stage 0 1 2 3
   end
   let vh = @vcorner[dc]/2
 
-  * wait for three rising edges after tfrom, then measure two periods
+  * wait for two rising edges after tfrom, then measure one period
   let tries = 0
   let edge_check = 0
-  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+  meas tran edge_check when v(clk_out)=$&vh rise=2 td=$&tfrom
   while edge_check = 0 & tries < 60
     let stop_at = time[length(time)-1] + 10u
     delete all
     stop when time > $&stop_at
     resume
-    meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+    meas tran edge_check when v(clk_out)=$&vh rise=2 td=$&tfrom
     let tries = tries + 1
   end
+  if edge_check = 0
+    echo "drift: no second rising edge in stage $stage"
+    quit 1
+  end
   meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
-  meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
-  let f = 2/(tb-ta)/1000
+  meas tran tb when v(clk_out)=$&vh rise=2 td=$&tfrom
+  let f = 1/(tb-ta)/1000
   set f$stage = "$&f"
 end
 
-* report the larger signed deviation from 27 C
-let cold_pct = 100*($f2/$f1 - 1)
-let hot_pct = 100*($f3/$f1 - 1)
-let drift_pct = hot_pct
-if abs(cold_pct) > abs(hot_pct)
-  let drift_pct = cold_pct
-end
+* print the three frequencies; clockmeas.py drift picks the larger deviation
 echo "code = $code"
 echo "freq_27c_khz = $f1"
-echo "drift_cold_pct = $&cold_pct"
-echo "drift_hot_pct = $&hot_pct"
-echo "drift_pct = $&drift_pct"
+echo "freq_0c_khz = $f2"
+echo "freq_70c_khz = $f3"
 .endc
 .end

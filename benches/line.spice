@@ -4,6 +4,7 @@ cowrtc_trimosc line sensitivity at the corner's trimmed code
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
+.options klu
 .tran 20n 900u 0 50n
 
 .control
@@ -75,21 +76,25 @@ foreach stage 0 1 2 3
   end
   let vh = @vcorner[dc]/2
 
-  * wait for three rising edges after tfrom, then measure two periods and the ramp starts
+  * wait for two rising edges after tfrom, then measure one period and the ramp starts
   let tries = 0
   let edge_check = 0
-  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+  meas tran edge_check when v(clk_out)=$&vh rise=2 td=$&tfrom
   while edge_check = 0 & tries < 60
     let stop_at = time[length(time)-1] + 10u
     delete all
     stop when time > $&stop_at
     resume
-    meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
+    meas tran edge_check when v(clk_out)=$&vh rise=2 td=$&tfrom
     let tries = tries + 1
   end
+  if edge_check = 0
+    echo "line: no second rising edge in stage $stage"
+    quit 1
+  end
   meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
-  meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
-  let f = 2/(tb-ta)/1000
+  meas tran tb when v(clk_out)=$&vh rise=2 td=$&tfrom
+  let f = 1/(tb-ta)/1000
   meas tran s1 find v(xdut.xcore.c1) when v(xdut.rs1)=$&vh fall=1 td=$&tfrom
   meas tran s2 find v(xdut.xcore.c2) when v(xdut.rs2)=$&vh fall=1 td=$&tfrom
   let start = 1000*(s1+s2)/2
@@ -97,18 +102,12 @@ foreach stage 0 1 2 3
   set start$stage = "$&start"
 end
 
-* report the spread over the supply range per volt
-let freqs = vector(3)
-let freqs[0] = $f1
-let freqs[1] = $f2
-let freqs[2] = $f3
-let line_pct_per_v = 100*(vecmax(freqs) - vecmin(freqs))/$f1/0.24
+* print the three frequencies and the ramp starts; clockmeas.py line takes the spread
 let start_shift_mv = abs($start3 - $start2)
 echo "code = $code"
 echo "freq_108_khz = $f2"
 echo "freq_120_khz = $f1"
 echo "freq_132_khz = $f3"
-echo "line_pct_per_v = $&line_pct_per_v"
 echo "ramp_start_108_mv = $start2"
 echo "ramp_start_132_mv = $start3"
 echo "ramp_start_shift_mv = $&start_shift_mv"

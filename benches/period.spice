@@ -4,6 +4,8 @@ cowrtc_trimosc period and chopped offset at code 64
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
+* KLU took 0.82 of Sparse's CPU time on this deck at typical, with the same frequency.
+.options klu
 .tran 20n 600u 0 50n
 
 .control
@@ -11,11 +13,12 @@ set num_threads=1
 save v(clk_out) v(xdut.comp_out) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.vref) i(vsup)
 let vh = @vcorner[dc]/2
 
-* run until two whole periods have passed after 130 us
+* run until one whole period has passed after 130 us
 * The period is within 0.01% of its final value from 130 us at every corner, so the
-* run stops at the third rising edge after it instead of at a fixed time.
+* run stops at the second rising edge after it instead of at a fixed time. A full
+* period holds both half-periods, so the comparator's offset cancels in it.
 let tfrom = 130u
-let stop_at = 170u
+let stop_at = 160u
 let tries = 0
 while tries < 40
   delete all
@@ -26,18 +29,26 @@ while tries < 40
     resume
   end
   let edge_check = 0
-  meas tran edge_check when v(clk_out)=$&vh rise=3 td=$&tfrom
-  if edge_check > 0
+  let comp_check = 0
+  meas tran edge_check when v(clk_out)=$&vh rise=2 td=$&tfrom
+  meas tran comp_check when v(xdut.comp_out)=$&vh rise=2 td=$&tfrom
+  if edge_check > 0 & comp_check > 0
     break
   end
   let stop_at = stop_at + 10u
   let tries = tries + 1
 end
 
-* measure the two periods
+* stop without figures when clk_out or comp_out gave no second edge
+if edge_check = 0 | comp_check = 0
+  echo "period: no second rising edge of clk_out and comp_out after 130 us"
+  quit 1
+end
+
+* measure the period
 meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
-meas tran tb when v(clk_out)=$&vh rise=3 td=$&tfrom
-let freq_khz = 2/(tb-ta)/1000
+meas tran tb when v(clk_out)=$&vh rise=2 td=$&tfrom
+let freq_khz = 1/(tb-ta)/1000
 
 * take each trip voltage less Vref at the comparator's edges
 let trip_a = v(xdut.xcore.c1) - v(xdut.vref)
@@ -63,18 +74,18 @@ if vpre - vlow > vhigh - vpre
   let kick_mv = 1000*(vlow - vpre)
 end
 
-* take Vref at the decisions of the second period against its mean, as a period error
+* take Vref at the decisions of one period against its mean, as a period error
 * Vref still drifts by about 0.1% here while the period has settled, so the two rising
 * decisions are averaged first, which cancels a linear drift.
-meas tran tc2 when v(xdut.comp_out)=$&vh rise=2 td=$&tfrom
-meas tran tc3 when v(xdut.comp_out)=$&vh rise=3 td=$&tfrom
+meas tran tc2 when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
+meas tran tc3 when v(xdut.comp_out)=$&vh rise=2 td=$&tfrom
 meas tran vref_mean avg v(xdut.vref) from=$&tc2 to=$&tc3
 meas tran vref_a find v(xdut.vref) at=$&tc2
 meas tran vref_a2 find v(xdut.vref) at=$&tc3
-meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=2 td=$&tfrom
+meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=1 td=$&tc2
 let vref_trip_error_pct = 100*(((vref_a + vref_a2)/2 + vref_b)/2 - vref_mean)/vref_mean
 
-* average supply power over the same two periods
+* average supply power over the same period
 meas tran iavg avg i(vsup) from=$&ta to=$&tb
 let power_uw = -iavg*2*vh*1e6
 

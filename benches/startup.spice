@@ -4,6 +4,7 @@ cowrtc_trimosc start-up at the corner's trimmed code and at codes 0 and 127
 * Tight abstol and chgtol suit the nA currents and fF nodes, and without them the
 * supply node stops the run with "timestep too small" at the first edges.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
+.options klu
 .tran 20n 900u 0 50n
 
 .control
@@ -23,23 +24,27 @@ alterparam code=64
 reset
 option temp=27
 delete all
-stop when time > 170u
+stop when time > 160u
 run
 let tfrom = 130u
 let tries = 0
 let edge_check = 0
-meas tran edge_check when v(clk_out)=0.6 rise=3 td=$&tfrom
+meas tran edge_check when v(clk_out)=0.6 rise=2 td=$&tfrom
 while edge_check = 0 & tries < 60
   let stop_at = time[length(time)-1] + 10u
   delete all
   stop when time > $&stop_at
   resume
-  meas tran edge_check when v(clk_out)=0.6 rise=3 td=$&tfrom
+  meas tran edge_check when v(clk_out)=0.6 rise=2 td=$&tfrom
   let tries = tries + 1
 end
+if edge_check = 0
+  echo "startup: no second rising edge at code 64"
+  quit 1
+end
 meas tran ta when v(clk_out)=0.6 rise=1 td=$&tfrom
-meas tran tb when v(clk_out)=0.6 rise=3 td=$&tfrom
-let f64 = 2/(tb-ta)/1000
+meas tran tb when v(clk_out)=0.6 rise=2 td=$&tfrom
+let f64 = 1/(tb-ta)/1000
 let code = floor(64 + (32.768/f64 - 1)*105/0.55 + 0.5)
 let code = max(0, min(127, code))
 set code = "$&code"

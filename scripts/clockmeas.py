@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
-"""Clock edge measurements from ngspice wrdata files."""
+"""Clock measurements from ngspice wrdata files and sweep logs."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 STARTUP_TOLERANCE = 0.01
 SETTLED_PERIODS = 3
 STARTUP_CASES = ("trimmed", "code0", "code127")
+SUPPLY_RANGE_V = 0.24
+LOG_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -78,6 +81,60 @@ def worst(cases):
     return name, cases[name]
 
 
+def log_figures(path, names):
+    """Read each named figure, printed once as 'name = value', from an ngspice log."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = LOG_FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path}: {name} is not a positive number: {text!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def drift_figures(freq_0c, freq_27c, freq_70c):
+    """Signed deviations at 0 and 70 C from 27 C in percent, and the larger of the two."""
+    cold = 100 * (freq_0c / freq_27c - 1)
+    hot = 100 * (freq_70c / freq_27c - 1)
+    return cold, hot, cold if abs(cold) > abs(hot) else hot
+
+
+def line_sensitivity(freq_108, freq_120, freq_132, span_v=SUPPLY_RANGE_V):
+    """Highest less lowest frequency over the supply range, per volt, in percent of the 1.2 V one."""
+    freqs = (freq_108, freq_120, freq_132)
+    return 100 * (max(freqs) - min(freqs)) / freq_120 / span_v
+
+
+def drift(run_dir):
+    path = Path(run_dir) / "run.log"
+    print(f"clockmeas: reading {path}", file=sys.stderr)
+    freqs = log_figures(path, ["freq_0c_khz", "freq_27c_khz", "freq_70c_khz"])
+    cold, hot, worst_pct = drift_figures(freqs["freq_0c_khz"], freqs["freq_27c_khz"], freqs["freq_70c_khz"])
+    print(f"drift_cold_pct = {cold:.5f}")
+    print(f"drift_hot_pct = {hot:.5f}")
+    print(f"drift_pct = {worst_pct:.5f}")
+
+
+def line(run_dir):
+    path = Path(run_dir) / "run.log"
+    print(f"clockmeas: reading {path}", file=sys.stderr)
+    freqs = log_figures(path, ["freq_108_khz", "freq_120_khz", "freq_132_khz"])
+    value = line_sensitivity(freqs["freq_108_khz"], freqs["freq_120_khz"], freqs["freq_132_khz"])
+    print(f"line_pct_per_v = {value:.5f}")
+
+
 def clock_edges(path):
     times, values = read_wrdata(path)
     top = max(values)
@@ -99,12 +156,15 @@ def startup(run_dir):
     print(f"startup_us = {value:.2f}")
 
 
+MEASUREMENTS = {"startup": startup, "drift": drift, "line": line}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "startup":
-        print("usage: clockmeas.py startup", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MEASUREMENTS:
+        print(f"usage: clockmeas.py {'|'.join(MEASUREMENTS)}", file=sys.stderr)
         return 2
     try:
-        startup(os.environ.get("SIGNOFF_DIR", "."))
+        MEASUREMENTS[argv[1]](os.environ.get("SIGNOFF_DIR", "."))
     except (MeasureError, OSError) as problem:
         print(f"clockmeas: {problem}", file=sys.stderr)
         return 1

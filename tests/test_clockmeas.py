@@ -81,3 +81,69 @@ def test_missing_file_fails(tmp_path):
 def test_missing_case_fails_the_command(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert clockmeas.main(["clockmeas.py", "startup"]) == 1
+
+
+def write_log(folder, lines):
+    (folder / "run.log").write_text("\n".join(["Circuit: sweep", *lines, "ngspice done"]) + "\n")
+
+
+def test_drift_known_answer():
+    cold, hot, worst = clockmeas.drift_figures(33.0, 32.768, 32.6)
+    assert cold == pytest.approx(100 * (33.0 / 32.768 - 1), rel=1e-12)
+    assert hot == pytest.approx(-0.512695, abs=1e-5)
+    assert worst == pytest.approx(cold)
+
+
+def test_drift_picks_larger_deviation_in_both_orders():
+    assert clockmeas.drift_figures(33.0, 33.0, 32.8)[2] == pytest.approx(100 * (32.8 / 33.0 - 1))
+    assert clockmeas.drift_figures(32.8, 33.0, 33.1)[2] == pytest.approx(100 * (32.8 / 33.0 - 1))
+    assert clockmeas.drift_figures(33.1, 33.0, 32.8)[2] == pytest.approx(100 * (32.8 / 33.0 - 1))
+    assert clockmeas.drift_figures(33.2, 33.0, 32.9)[2] == pytest.approx(100 * (33.2 / 33.0 - 1))
+
+
+def test_line_known_answer():
+    # 0.1% spread over 0.24 V is 0.41667 %/V
+    assert clockmeas.line_sensitivity(32.768, 32.8008, 32.80080) == pytest.approx(
+        100 * (32.8008 - 32.768) / 32.8008 / 0.24, rel=1e-12)
+    assert clockmeas.line_sensitivity(33.0, 33.0, 33.033) == pytest.approx(0.41667, rel=1e-4)
+
+
+def test_line_takes_spread_in_any_order():
+    expected = 100 * 0.05 / 33.0 / 0.24
+    assert clockmeas.line_sensitivity(33.05, 33.0, 33.02) == pytest.approx(expected)
+    assert clockmeas.line_sensitivity(33.02, 33.0, 33.05) == pytest.approx(expected)
+    assert clockmeas.line_sensitivity(33.0, 33.02, 33.05) == pytest.approx(100 * 0.05 / 33.02 / 0.24)
+
+
+def test_drift_command_reads_log(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, ["code = 62", "freq_27c_khz = 32.768", "freq_0c_khz = 32.9", "freq_70c_khz = 32.7"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clockmeas.main(["clockmeas.py", "drift"]) == 0
+    out = capsys.readouterr().out
+    assert "drift_pct = 0.40283" in out
+    assert "drift_hot_pct = -0.20752" in out
+
+
+def test_line_command_reads_log(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, ["freq_108_khz = 32.7", "freq_120_khz = 32.768", "freq_132_khz = 32.8"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clockmeas.main(["clockmeas.py", "line"]) == 0
+    assert "line_pct_per_v = 1.27157" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lines", [
+    ["freq_27c_khz = 32.768", "freq_0c_khz = 32.9"],
+    ["freq_27c_khz = 32.768", "freq_0c_khz = nan", "freq_70c_khz = 32.7"],
+    ["freq_27c_khz = 32.768", "freq_0c_khz = 3x", "freq_70c_khz = 32.7"],
+    ["freq_27c_khz = 32.768", "freq_0c_khz = 32.9", "freq_70c_khz = 32.7", "freq_70c_khz = 32.6"],
+    ["freq_27c_khz = 0", "freq_0c_khz = 32.9", "freq_70c_khz = 32.7"],
+])
+def test_garbled_drift_log_fails(tmp_path, monkeypatch, lines):
+    write_log(tmp_path, lines)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clockmeas.main(["clockmeas.py", "drift"]) == 1
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert clockmeas.main(["clockmeas.py", "line"]) == 1
