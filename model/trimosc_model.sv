@@ -27,6 +27,7 @@ module trimosc_model #(
   real    corner_temp;
   string  corner_name;
   string  params_path;
+  bit     range_warned = 1'b0;
 
   function automatic int find_quantity(input string name);
     for (int index = 0; index < quantity_count; index++)
@@ -95,14 +96,24 @@ module trimosc_model #(
         count++;
       end
     end
-    if (count < 2) return nominal;
-
     // sort by position
     for (int i = 1; i < count; i++)
       for (int j = i; j > 0 && xs[j - 1] > xs[j]; j--) begin
         x = xs[j]; xs[j] = xs[j - 1]; xs[j - 1] = x;
         y = ys[j]; ys[j] = ys[j - 1]; ys[j - 1] = y;
       end
+
+    // warn once when a value is taken beyond the measured points
+    if (!range_warned && count > 0 && (at < xs[0] - 1e-6 || at > xs[count - 1] + 1e-6)) begin
+      range_warned = 1'b1;
+      if (along_vdd)
+        $display("trimosc_model: warning: supply %0.4g V is outside the measured %0.4g to %0.4g V in %s",
+                 at, xs[0], xs[count - 1], params_path);
+      else
+        $display("trimosc_model: warning: temperature %0.4g C is outside the measured %0.4g to %0.4g C in %s",
+                 at, xs[0], xs[count - 1], params_path);
+    end
+    if (count < 2) return nominal;
 
     low = 0;
     while (low < count - 2 && at > xs[low + 1]) low++;

@@ -36,6 +36,8 @@ TOP_STEP_WAIT_US = 30
 
 SIMULATION_OPTIONS = ".options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear"
 TRANSIENT = ".tran 20n 1000u 0 50n"
+# KLU took 0.82 of Sparse's CPU time on the whole circuit's transient
+TRANSIENT_SOLVER = ".options klu"
 
 Condition = namedtuple("Condition", "name vdd temp")
 
@@ -58,12 +60,35 @@ def far_end(value, ends):
     return low if round(value - low, 9) >= round(high - value, 9) else high
 
 
+def near_end(value, ends):
+    """The other end of a range, or None where value already lies on it."""
+    other = ends[1] if far_end(value, ends) == ends[0] else ends[0]
+    return None if abs(other - value) < 1e-9 else other
+
+
 def conditions(vdd, temp):
-    return [
+    """The corner, both ends of the supply range at its temperature and both ends of the
+    temperature range at its supply; the far ends come first."""
+    points = [
         Condition("corner", vdd, temp),
         Condition("supply_end", far_end(vdd, SUPPLY_RANGE), temp),
         Condition("temp_end", vdd, far_end(temp, TEMP_RANGE)),
     ]
+    supply_near = near_end(vdd, SUPPLY_RANGE)
+    temp_near = near_end(temp, TEMP_RANGE)
+    if supply_near is not None:
+        points.append(Condition("supply_near", supply_near, temp))
+    if temp_near is not None:
+        points.append(Condition("temp_near", vdd, temp_near))
+    return points
+
+
+def unmeasured_point(points):
+    """A point off both axes that no block bench measured, where the corner lies inside both ranges."""
+    names = {condition.name: condition for condition in points}
+    if "supply_near" not in names or "temp_near" not in names:
+        return None
+    return Condition("unmeasured", names["supply_near"].vdd, names["temp_near"].temp)
 
 
 def code_bits(code):
@@ -338,6 +363,7 @@ def core_deck(header, netlist, plan):
         f".param iramp={first[3][0][1]:.6e} ithr={first[1]:.6e} icomp={first[2]:.6e}",
         f".include {ROOT / 'benches' / 'model_core.spice'}",
         SIMULATION_OPTIONS,
+        TRANSIENT_SOLVER,
         TRANSIENT,
         ".control",
         "set num_threads=1",
@@ -466,6 +492,9 @@ def run_model(run_dir, params, points, tag="model"):
         raise BenchError(f"iverilog warned, see {run_dir / (tag + '_compile.log')}")
     output = run_command(["vvp", "-n", str(image), f"+trimosc_params={params_path}",
                           f"+points={points_path}"], run_dir, f"{tag}_points.log")
+    for line in output.splitlines():
+        if "warning" in line:
+            print(f"model_bench: {line}", file=sys.stderr)
     rows = parse_points(output, "model_point", ("code", "vdd", "temp", "freq"))
     if [(row["code"], row["vdd"], row["temp"]) for row in rows] != \
             [(code, round(vdd, 4), round(temp, 2)) for code, vdd, temp in points]:
@@ -500,6 +529,7 @@ def top_deck(header, netlist, runs):
         (ROOT / "benches" / "top_stimulus.spice").read_text(),
         f".param code={runs[0][1][0]}",
         SIMULATION_OPTIONS,
+        TRANSIENT_SOLVER,
         TRANSIENT,
         ".control",
         "set num_threads=1",
@@ -625,6 +655,9 @@ def model_figures(values, model_hz, top_hz):
                                                       top_hz[("supply_end", 64)])
     figures["model_error_temp_end_pct"] = error_pct(model_hz[("temp_end", 64)],
                                                     top_hz[("temp_end", 64)])
+    if ("unmeasured", 64) in top_hz:
+        figures["model_error_unmeasured_pct"] = error_pct(model_hz[("unmeasured", 64)],
+                                                          top_hz[("unmeasured", 64)])
     for code in CODES:
         figures[f"freq_code{code}_khz"] = top_hz[("corner", code)] / 1000
         figures[f"model_code{code}_khz"] = model_hz[("corner", code)] / 1000
@@ -656,24 +689,26 @@ def main():
     try:
         header, netlist, run_dir, corner_name, vdd, temp = environment()
         points = conditions(vdd, temp)
-        corner, supply_end, temp_end = points
+        corner, supply_end, temp_end = points[:3]
+        unmeasured = unmeasured_point(points)
 
         # block benches and the parameter file
         values = measure_blocks(header, netlist, run_dir, points)
         params = params_text(corner_name, corner, values)
 
         # model in Icarus
-        model_points = [(code, corner.vdd, corner.temp) for code in CODES]
-        model_points += [(64, supply_end.vdd, supply_end.temp), (64, temp_end.vdd, temp_end.temp)]
-        frequencies = run_model(run_dir, params, model_points)
-        keys = [("corner", code) for code in CODES] + [("supply_end", 64), ("temp_end", 64)]
-        model_hz = dict(zip(keys, frequencies))
+        compared = [(corner, list(CODES)), (supply_end, [64]), (temp_end, [64])]
+        if unmeasured is not None:
+            compared.append((unmeasured, [64]))
+        keys = [(condition.name, code) for condition, codes in compared for code in codes]
+        model_points = [(code, condition.vdd, condition.temp) for condition, codes in compared
+                        for code in codes]
+        model_hz = dict(zip(keys, run_model(run_dir, params, model_points)))
 
         # transistors
-        runs = [(corner, list(CODES)), (supply_end, [64]), (temp_end, [64])]
-        output = run_spice(run_dir, "top", top_deck(header, netlist, runs))
+        output = run_spice(run_dir, "top", top_deck(header, netlist, compared))
         rows = parse_points(output, "top_point", TOP_FIELDS)
-        expected = [(condition, code) for condition, codes in runs for code in codes]
+        expected = [(condition, code) for condition, codes in compared for code in codes]
         if len(rows) != len(expected):
             raise BenchError(f"the whole circuit gave {len(rows)} points, expected {len(expected)}")
         top_hz = {}

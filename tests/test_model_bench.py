@@ -19,11 +19,19 @@ BASE = 42e-9
 def test_far_ends_of_each_corner():
     assert model_bench.conditions(1.2, 27) == [
         Condition("corner", 1.2, 27), Condition("supply_end", 1.08, 27),
-        Condition("temp_end", 1.2, 70)]
+        Condition("temp_end", 1.2, 70), Condition("supply_near", 1.32, 27),
+        Condition("temp_near", 1.2, 0)]
     assert model_bench.conditions(1.08, 0)[1:] == [
         Condition("supply_end", 1.32, 0), Condition("temp_end", 1.08, 70)]
     assert model_bench.conditions(1.32, 70)[1:] == [
         Condition("supply_end", 1.08, 70), Condition("temp_end", 1.32, 0)]
+
+
+def test_unmeasured_point_lies_off_both_axes():
+    assert model_bench.unmeasured_point(model_bench.conditions(1.2, 27)) == \
+        Condition("unmeasured", 1.32, 0)
+    assert model_bench.unmeasured_point(model_bench.conditions(1.08, 0)) is None
+    assert model_bench.unmeasured_point(model_bench.conditions(1.32, 70)) is None
 
 
 # log lines
@@ -211,7 +219,11 @@ def model_values():
     return values
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_icarus_is_installed():
+    # The model tests below need Icarus, and a machine without it must fail them, not skip.
+    assert shutil.which("iverilog") and shutil.which("vvp")
+
+
 def test_model_frequency_matches_its_formula(tmp_path):
     corner_values = model_values()
     warm = dict(corner_values, c_eff=1.01 * corner_values["c_eff"])
@@ -227,9 +239,75 @@ def test_model_frequency_matches_its_formula(tmp_path):
         assert frequency == pytest.approx(expected, rel=1e-6)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_with_a_missing_quantity_fails(tmp_path):
     params = model_bench.params_text("tt", CORNER, [(CORNER, model_values())])
     params = "\n".join(line for line in params.splitlines() if not line.startswith("td_b"))
     with pytest.raises(BenchError):
         model_bench.run_model(tmp_path, params, [(64, 1.2, 27.0)])
+
+
+def test_model_adds_supply_and_temperature_shifts_off_both_axes(tmp_path):
+    corner_values = model_values()
+    high = dict(corner_values, td_a=0.9 * corner_values["td_a"], i_thr=1.004 * corner_values["i_thr"])
+    cold = dict(corner_values, c_eff=0.995 * corner_values["c_eff"], i_base=1.01 * BASE)
+    params = model_bench.params_text("tt", CORNER, [
+        (CORNER, corner_values), (Condition("supply_near", 1.32, 27.0), high),
+        (Condition("temp_near", 1.2, 0.0), cold)])
+    combined = {name: high[name] + cold[name] - corner_values[name] for name in corner_values}
+    frequency, = model_bench.run_model(tmp_path, params, [(64, 1.32, 0.0)])
+    current = model_bench.ramp_current(combined, 64)
+    assert frequency == pytest.approx(0.5 / model_bench.model_half_period(combined, current), rel=1e-6)
+    assert "is outside the measured" not in (tmp_path / "model_points.log").read_text()
+
+
+def test_model_warns_once_outside_its_measured_range(tmp_path):
+    corner_values = model_values()
+    params = model_bench.params_text("tt", CORNER, [
+        (CORNER, corner_values), (Condition("supply_end", 1.08, 27.0), corner_values),
+        (Condition("temp_end", 1.2, 70.0), corner_values)])
+    model_bench.run_model(tmp_path, params, [(64, 1.2, 27.0), (64, 1.4, 27.0), (64, 1.2, 90.0)])
+    log = (tmp_path / "model_points.log").read_text()
+    assert log.count("is outside the measured") == 1
+    assert "supply 1.4 V is outside the measured 1.08 to 1.2 V" in log
+
+
+# figures against the architecture's budgets
+
+def figure_values(delays=(400e-9, 450e-9), td_a=300e-9):
+    values = dict(model_values(), i_push_curve=0.0, i_pull_curve=0.0, td_a=td_a, td_b=0.0,
+                  c_eff=2e-12, r_thr=3.75e6, i_thr=80e-9, vref=0.3)
+    for bit in range(6):
+        values[f"i_pull{bit}"] = UNIT * 2 ** bit
+    values["delay"] = dict(zip(model_bench.CORE_CODES, delays))
+    return values
+
+
+def figures_of(corner_values, supply_values, supply_vdd=1.08):
+    conditions = [(CORNER, corner_values), (Condition("supply_end", supply_vdd, 27.0), supply_values),
+                  (Condition("temp_end", 1.2, 70.0), corner_values)]
+    keys = [("corner", code) for code in model_bench.CODES] + [("supply_end", 64), ("temp_end", 64)]
+    hz = {key: 32768.0 for key in keys}
+    return model_bench.model_figures(conditions, hz, hz)
+
+
+def test_lsb_is_the_mean_step_over_the_nominal_current():
+    figures = figures_of(figure_values(td_a=0.0), figure_values(td_a=0.0))
+    # 0.6 pC to threshold and no delay: I_nom = 0.6 pC * 2 * 32768 Hz = 39.32 nA
+    assert figures["i_nom_na"] == pytest.approx(39.3216, rel=1e-4)
+    assert figures["lsb_pct"] == pytest.approx(100 * UNIT / 39.3216e-9, rel=1e-4)
+    assert figures["lsb_pct"] == pytest.approx(0.55949, rel=1e-4)
+
+
+def test_td_is_the_longer_delay_in_both_orders():
+    assert figures_of(figure_values((400e-9, 450e-9)), figure_values())["td_ns"] == pytest.approx(450)
+    assert figures_of(figure_values((450e-9, 400e-9)), figure_values())["td_ns"] == pytest.approx(450)
+
+
+def test_td_shift_is_scaled_to_the_supply_range():
+    # 10 ns over the 0.12 V from 1.2 to 1.08 V is 20 ns over the 0.24 V range, either sign
+    later = figures_of(figure_values(td_a=300e-9), figure_values(td_a=310e-9))
+    earlier = figures_of(figure_values(td_a=300e-9), figure_values(td_a=290e-9))
+    assert later["td_shift_ns"] == pytest.approx(20.0, rel=1e-6)
+    assert earlier["td_shift_ns"] == pytest.approx(20.0, rel=1e-6)
+    full_range = figures_of(figure_values(td_a=300e-9), figure_values(td_a=310e-9), supply_vdd=0.96)
+    assert full_range["td_shift_ns"] == pytest.approx(10.0, rel=1e-6)
