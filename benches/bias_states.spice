@@ -1,9 +1,9 @@
-cowrtc_trimosc bias recovery from wrong states
+cowrtc_trimosc bias recovery from wrong states and supply dips
 .include ../spice/trimosc_bias.spice
 .include ../spice/trimosc_dac.spice
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
 
-* reference, DAC at code 64 and their loads, one copy for each starting state
+* reference, DAC and their loads, one copy for each starting state
 .subckt bias_fixture vsrc trim6 trim5 trim4 trim3 trim2 trim1 trim0
 rsup vsrc vdd 10
 xdut vdd 0 ramp_in ramp i_thr_dut i_comp i_dacref trimosc_bias
@@ -21,19 +21,29 @@ xlc i_comp i_comp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 .ends bias_fixture
 
 * one starting state a run, chosen by alterparam
-* States 0, 9 and 11 take the working currents from a 10 us supply ramp. Every other state starts
-* with the supply up and its listed nodes held until time zero, and the operating point
-* solves the rest.
+* State 0 takes the working currents from a 10 us supply ramp. States 1 to 6 start with the
+* supply up and their listed nodes held until time zero, and the operating point solves the
+* rest. States 7 and 8 ramp the supply and then dip it six times, at codes 0 and 127.
 .param state=0
-.if (state == 0 || state == 9 || state == 11)
+.if (state == 0)
 vsup supply 0 pwl(0 0 10u {vdd})
+.elseif (state == 7 || state == 8)
+* dips to 0.3, 0.5 and 0.7 V for 2 us, then for 20 us, with 100 ns edges, one every 200 us
+vsup supply 0 pwl(0 0 10u {vdd}
++ 150u {vdd} 150.1u 0.3 152.1u 0.3 152.2u {vdd}
++ 350u {vdd} 350.1u 0.5 352.1u 0.5 352.2u {vdd}
++ 550u {vdd} 550.1u 0.7 552.1u 0.7 552.2u {vdd}
++ 750u {vdd} 750.1u 0.3 770.1u 0.3 770.2u {vdd}
++ 950u {vdd} 950.1u 0.5 970.1u 0.5 970.2u {vdd}
++ 1150u {vdd} 1150.1u 0.7 1170.1u 0.7 1170.2u {vdd})
 .else
 vsup supply 0 dc {vdd}
 .endif
 xfix supply trim6 trim5 trim4 trim3 trim2 trim1 trim0 bias_fixture
 
-* trim pins through 1 kOhm, code 64 but for the DAC line states at both ends
-.if (state == 9 || state == 10)
+* trim pins through 1 kOhm from the supply or ground, code 64 but for the dips
+* The pins follow the supply through its dips, as the trim logic's outputs would.
+.if (state == 8)
 rt6 supply trim6 1k
 rt5 supply trim5 1k
 rt4 supply trim4 1k
@@ -41,7 +51,7 @@ rt3 supply trim3 1k
 rt2 supply trim2 1k
 rt1 supply trim1 1k
 rt0 supply trim0 1k
-.elseif (state == 11 || state == 12)
+.elseif (state == 7)
 rt6 trim6 0 1k
 rt5 trim5 0 1k
 rt4 trim4 0 1k
@@ -65,36 +75,24 @@ rt0 trim0 0 1k
 .ic v(xfix.xdut.vcn)=0 v(xfix.xdut.vcp)={vdd} v(xfix.i_dacref)={vdd} v(xfix.ramp_in)={vdd}
 .ic v(xfix.i_thr)=0
 
-* everything off, start-up leg and DAC kick disarmed
-* This and the DAC line states are no operating point. They are what a short supply dip
-* can leave, with the arming capacitors still charged, and they are timed apart.
-.elseif (state == 2)
-.ic v(xfix.xdut.na)={vdd} v(xfix.xdut.nc)=0 v(xfix.xdut.nm)=0 v(xfix.xdut.pm)={vdd}
-.ic v(xfix.xdut.vcn)=0 v(xfix.xdut.vcp)={vdd} v(xfix.i_dacref)={vdd} v(xfix.ramp_in)={vdd}
-.ic v(xfix.i_thr)=0 v(xfix.xdut.su)={vdd} v(xfix.xdac.kick)={vdd}
-
 * core driven to a high current
-.elseif (state == 3)
+.elseif (state == 2)
 .ic v(xfix.xdut.na)={vdd/2} v(xfix.xdut.nc)={vdd/2}
 
 * threshold node near the supply
-.elseif (state == 4)
+.elseif (state == 3)
 .ic v(xfix.i_thr)={vdd-0.07}
 
 * threshold master off
-.elseif (state == 5)
+.elseif (state == 4)
 .ic v(xfix.xdut.pm)={vdd}
 
 * ramp mirror off
-.elseif (state == 6)
+.elseif (state == 5)
 .ic v(xfix.ramp_in)={vdd}
 
-* DAC bias line off, its kick left to leakage, at codes 64, 127 and 0
-.elseif (state == 7 || state == 10 || state == 12)
-.ic v(xfix.i_dacref)={vdd}
-
 * start-up leg injecting into the running core
-.elseif (state == 8)
+.elseif (state == 6)
 .ic v(xfix.xdut.su)=0
 .endif
 
@@ -107,25 +105,24 @@ let working_ramp = 0
 let worst = 0
 let worst_ramp = 0
 let worst_dip = 0
+let missing = 0
 
-* states in run order, each after the supply ramp that gives its working currents
+* disturbed states in run order, after the supply ramp that gives their working currents
 let state = 0
-foreach name working off disarmed high vref master ramp dacline inject working dacline127 working dacline0
+foreach name working off high vref master ramp inject
   echo "running state $name"
   alterparam state = $&state
   reset
   tran 50n 200u 0 0.5u
 
-  * take the working currents from a supply ramp
-  if const.state = 0 | const.state = 9 | const.state = 11
+  * take the working currents from the supply ramp
+  if const.state = 0
     let const.working = v.xfix.vmthr#branch[length(time) - 1]
     let const.working_ramp = v.xfix.vmramp#branch[length(time) - 1]
-    if const.state = 0
-      let working_na = const.working * 1e9
-      let working_ramp_na = const.working_ramp * 1e9
-      echo "i_thr_working_na = $&working_na"
-      echo "i_ramp_working_na = $&working_ramp_na"
-    end
+    let working_na = const.working * 1e9
+    let working_ramp_na = const.working_ramp * 1e9
+    echo "i_thr_working_na = $&working_na"
+    echo "i_ramp_working_na = $&working_ramp_na"
     if const.working < 40n | const.working > 160n
       echo "the supply ramp did not give a working reference, no figures printed"
       quit
@@ -147,22 +144,67 @@ foreach name working off disarmed high vref master ramp dacline inject working d
     end
     echo "state_{$name}_us = $&settle"
     echo "state_{$name}_ramp_us = $&settle_ramp"
-    if const.state = 2 | const.state = 7 | const.state = 10 | const.state = 12
-      let const.worst_dip = max(const.worst_dip, max(settle, settle_ramp))
-    else
-      let const.worst = max(const.worst, settle)
-      let const.worst_ramp = max(const.worst_ramp, settle_ramp)
-    end
+    let const.worst = max(const.worst, settle)
+    let const.worst_ramp = max(const.worst_ramp, settle_ramp)
   end
   setplot const
   destroy all
   let state = state + 1
 end
+
+* supply dips at both ends of the code range
+* Each dip is timed from the start of its return edge to I_thr and the ramp current within
+* 5% of their values before the first dip, for good until the next dip. A dip still outside
+* at the end of its window counts as 200 us.
+compose dip_start values 150u 350u 550u 750u 950u 1150u 1350u
+compose dip_width values 2u 2u 2u 20u 20u 20u
+let state = 7
+foreach code 0 127
+  echo "running six supply dips at code $code"
+  alterparam state = $&state
+  reset
+  tran 50n 1350u 0 0.5u
+  let thr = v.xfix.vmthr#branch
+  let ramp = v.xfix.vmramp#branch
+  let before = (time ge 130u) * (time lt 149u)
+  let working_thr = mean(thr * before) / mean(before)
+  let working_ramp = mean(ramp * before) / mean(before)
+  let working_na = working_thr * 1e9
+  let working_ramp_na = working_ramp * 1e9
+  echo "dip_code{$code}_i_thr_na = $&working_na"
+  echo "dip_code{$code}_i_ramp_na = $&working_ramp_na"
+  if working_thr < 40n | working_thr > 160n | working_ramp < 10n
+    echo "the supply ramp at code $code did not give a working reference"
+    let const.missing = const.missing + 1
+  end
+  let outside = ((abs(thr - working_thr) ge 0.05 * working_thr) + (abs(ramp - working_ramp) ge 0.05 * working_ramp)) gt 0
+  let dip = 0
+  foreach label 300mv_2us 500mv_2us 700mv_2us 300mv_20us 500mv_20us 700mv_20us
+    let back = const.dip_start[dip] + 0.1u + const.dip_width[dip]
+    let next = const.dip_start[dip + 1]
+    let window = (time ge back) * (time lt next)
+    let settle = vecmax(outside * window * (time - back)) * 1e6
+    let tail = (time ge next - 2u) * (time lt next)
+    if vecmax(outside * tail) > 0
+      echo "dip $label at code $code still outside 5% at the end of its window"
+      let settle = 200
+    end
+    echo "dip_code{$code}_{$label}_us = $&settle"
+    let const.worst_dip = max(const.worst_dip, settle)
+    let dip = dip + 1
+  end
+  setplot const
+  destroy all
+  let state = state + 1
+end
+
 let bias_states_us = worst
 let bias_states_ramp_us = worst_ramp
 echo "bias_states_us = $&bias_states_us"
-let bias_dip_us = worst_dip
 echo "bias_states_ramp_us = $&bias_states_ramp_us"
-echo "bias_dip_us = $&bias_dip_us"
+if missing = 0
+  let bias_dip_us = worst_dip
+  echo "bias_dip_us = $&bias_dip_us"
+end
 .endc
 .end
