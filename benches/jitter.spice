@@ -1,8 +1,12 @@
 cowrtc_trimosc period jitter, an estimate from .noise
+* ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+* period jitter is estimated from .noise at the running operating point.
 .include ../spice/trimosc_bias.spice
 .include ../spice/trimosc_dac.spice
 .include ../spice/trimosc_comp.spice
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-15 method=gear
+* KLU gives wrong noise in this ngspice, so the Sparse solver is chosen.
+.options sparse
 
 * supply and trim pins at code 64, each through a real source impedance
 vsup vsrc 0 {vdd}
@@ -72,74 +76,121 @@ xr48 r47 0 0 rppd w=0.5u l=153.48u b=0
 xcf1 vref 0 cap_cmim w=25.8u l=25.8u
 xcf2 vref 0 cap_cmim w=25.8u l=25.8u
 
-* ramp output into a held node mid-ramp, its current read as a voltage by a noiseless H source
+* ramp output into a held node mid-ramp
 vhold ramp 0 0.15
-hsense isense 0 vhold 1
 
-* comparator at its trip point, + input from a source that the search below balances
-vin inp 0 dc 0.3 ac 1
-xcmp vdd 0 inp vref i_comp comp_out trimosc_comp
+* comparator with both inputs tied to a clean level at Vref
+* The pair is then balanced by symmetry and the operating point needs no trip search.
+vcm cm_src 0 0.3
+rcm cm_src cm 1k
+vin inp cm dc 0 ac 1
+xcmp vdd 0 inp cm i_comp comp_out trimosc_comp
 xload load_y comp_out vdd 0 sg13g2_inv_1
+
+* relative error of Vref less that of the ramp current, which the period follows
+* This bench-only source takes the two as one difference, because both come from the
+* same reference and their common part cancels in the period.
+.param vref0=0.3 iramp0=40n
+bdiff diff 0 v = v(vref)/{vref0} - i(vhold)/{iramp0}
+
+* lone rppd leg at 1 nA, to show that the resistors make noise
+itest 0 rtest dc 1n ac 1
+xrtest rtest 0 0 rppd w=0.5u l=153.48u b=0
+
+* corner temperature for kT/C
+btemp celsius 0 v = temper
 
 * steer the operating point to the running solution
 * The self-biased reference with the DAC has more than one DC solution, so these
-* nodesets are the settled values of a 300 us transient at typical, where the row is judged.
+* nodesets are the settled values of a 300 us transient at typical.
 .nodeset v(xbias.na)=0.868 v(xbias.nc)=0.172 v(xbias.nm)=0.132 v(xbias.pm)=0.887
 .nodeset v(xbias.vcn)=0.370 v(xbias.vcp)=0.551 v(xbias.gn1)=0.211 v(xbias.gp1)=0.891
 .nodeset v(xbias.su)=1.198 v(xbias.m2d)=0.241 v(ramp_in)=0.887 v(i_dacref)=0.955 v(i_comp)=0.882 v(vref)=0.297
 
 .control
 set num_threads=1
-let vh = @vsup[dc]/2
+echo "jitter: an estimate from .noise, not a transient measurement"
+setplot const
+let vref_op = 0
+let iramp_op = 0
+let kelvin = 0
+let r_leg = 0
+let rppd_noise_ratio = 0
+let stage1_total = 0
+let gain = 0
+let diff_ppm = 0
+
+* find the running operating point, then centre the comparator and the difference on it
 op
-let vthr = v(vref)
+let const.vref_op = v(vref)
+let const.iramp_op = i(vhold)
+let const.kelvin = v(celsius) + 273.15
+setplot const
+if vref_op < 0.2 | vref_op > 0.45 | iramp_op < 20n | iramp_op > 100n
+  echo "the operating point is not the running reference, no figures printed"
+  quit
+end
+alter vcm dc = vref_op
+alterparam vref0 = $&vref_op
+alterparam iramp0 = $&iramp_op
+reset
 
-* balance the comparator by a sweep around Vref
-let lo = vthr - 20m
-let hi = vthr + 20m
-dc vin $&lo $&hi 0.1m
-meas dc vtrip when v(comp_out)=$&vh cross=1
-alter vin dc = vtrip
+* check that an rppd leg makes its thermal noise
+* The leg's resistance is read from its drop at 1 nA.
+op
+let const.r_leg = v(rtest) / 1n
+noise v(rtest) itest lin 3 1k 3k
+setplot previous
+let const.rppd_noise_ratio = onoise_spectrum[0] / sqrt(4 * 1.380649e-23 * const.kelvin * const.r_leg)
+setplot const
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+if rppd_noise_ratio < 0.8 | rppd_noise_ratio > 1.25
+  echo "the rppd resistors make no thermal noise in .noise, no figures printed"
+  quit
+end
 
-* input-referred noise of the comparator's first stage, which sets its noise
-* The band runs from half the clock, below which noise moves whole periods alike and
-* is wander rather than jitter, to about 1/(2 t_d), the comparator's own bandwidth.
-* The whole chain's gain would rail the output at any sweep resolution, so the first
-* stage output is taken, which stays linear within the sweep's 0.1 mV step.
-noise v(xcmp.stage1) vin dec 20 16k 2meg
+* comparator input-referred noise over its own bandwidth
+* The first stage's output noise is integrated to far beyond its pole and referred to the
+* input by its gain at the low end. The band starts at half the clock, below which noise
+* moves whole periods alike and is wander rather than jitter.
+noise v(xcmp.stage1) vin dec 20 16k 100meg
+let const.stage1_total = onoise_total
+setplot previous
+let const.gain = onoise_spectrum[0] / inoise_spectrum[0]
+setplot const
+let comp_noise_uv = stage1_total / gain * 1e6
+echo "comp_gain = $&gain"
 
-* noise of Vref over the same band
-noise v(vref) vin dec 20 16k 2meg
-
-* ramp current noise, read through the H source as 1 V per A
-noise v(isense) vin dec 20 16k 100meg
-
-* weight the ramp current noise by one half-period's integration window
-setplot noise5
+* relative noise of Vref less the ramp current, averaged over one period
+* The period is that of a trimmed part.
+noise v(diff) vin dec 20 16k 10meg
+setplot previous
 let f = frequency
-let s = onoise_spectrum^2
+let period = 1 / 32768
+let window = (sin(pi * f * period) / (pi * f * period))^2
+let weighted = onoise_spectrum^2 * window
 let n = length(f)
-let thalf = 1/(2*32768)
-let w = (sin(pi*f*thalf)/(pi*f))^2
-let g = s*w
-let df = f[1,n-1] - f[0,n-2]
-let area = (g[1,n-1] + g[0,n-2])/2*df
-let charge = sqrt(mean(area)*length(area))
+let df = f[1, n - 1] - f[0, n - 2]
+let area = (weighted[1, n - 1] + weighted[0, n - 2]) / 2 * df
+let const.diff_ppm = sqrt(mean(area) * length(area)) * 1e6
+setplot const
 
-* sum per half-period: comparator, Vref, ramp charge and the reset's kT/C on 2 pF
+* sum over a period: two decisions and two ramp starts, plus the difference
+let period = 1 / 32768
 let cramp = 2e-12
-let comp_noise_uv = noise2.inoise_total*1e6
-let vref_noise_uv = noise4.onoise_total*1e6
-let vramp_uv = charge/cramp*1e6
-let ktc_uv = sqrt(1.380649e-23*(273.15+27)/cramp)*1e6
-let total_uv = sqrt(comp_noise_uv^2 + vref_noise_uv^2 + vramp_uv^2 + ktc_uv^2)
-let slope = op1.vthr/thalf
-let period_jitter_ns = sqrt(2)*total_uv*1e-6/slope*1e9
+let ktc_uv = sqrt(1.380649e-23 * kelvin / cramp) * 1e6
+let slope = vref_op / (period / 2)
+let per_half_ns = sqrt(comp_noise_uv^2 + ktc_uv^2) * 1e-6 / slope * 1e9
+let diff_ns = diff_ppm * 1e-6 * period * 1e9
+let period_jitter_ns = sqrt(2 * per_half_ns^2 + diff_ns^2)
+let vref_mv = vref_op * 1000
 
+echo "vref_mv = $&vref_mv"
 echo "comp_noise_uv = $&comp_noise_uv"
-echo "vref_noise_uv = $&vref_noise_uv"
-echo "ramp_noise_uv = $&vramp_uv"
 echo "reset_ktc_uv = $&ktc_uv"
+echo "vref_less_ramp_ppm = $&diff_ppm"
+echo "comp_and_reset_ns = $&per_half_ns"
+echo "vref_less_ramp_ns = $&diff_ns"
 echo "period_jitter_ns = $&period_jitter_ns"
 .endc
 .end
