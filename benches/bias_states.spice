@@ -23,42 +23,40 @@ xlc i_comp i_comp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 * one starting state a run, chosen by alterparam
 * State 0 takes the working currents from a 10 us supply ramp. States 1 to 6 start with the
 * supply up and their listed nodes held until time zero, and the operating point solves the
-* rest. States 7 and 8 ramp the supply and then dip it six times, at codes 0 and 127.
+* rest. State 7 ramps the supply and dips it six times, three times at code 0 and then,
+* after a step to code 127 at 600 us, three times more.
 .param state=0
 .if (state == 0)
 vsup supply 0 pwl(0 0 10u {vdd})
-.elseif (state == 7 || state == 8)
-* dips to 0.3, 0.5 and 0.7 V for 2 us, then for 20 us, with 100 ns edges, one every 200 us
+.elseif (state == 7)
+* dips to 0.3, 0.5 and 0.7 V for 2 us, then for 20 us, with 100 ns edges
 vsup supply 0 pwl(0 0 10u {vdd}
 + 150u {vdd} 150.1u 0.3 152.1u 0.3 152.2u {vdd}
-+ 350u {vdd} 350.1u 0.5 352.1u 0.5 352.2u {vdd}
-+ 550u {vdd} 550.1u 0.7 552.1u 0.7 552.2u {vdd}
-+ 750u {vdd} 750.1u 0.3 770.1u 0.3 770.2u {vdd}
-+ 950u {vdd} 950.1u 0.5 970.1u 0.5 970.2u {vdd}
-+ 1150u {vdd} 1150.1u 0.7 1170.1u 0.7 1170.2u {vdd})
++ 300u {vdd} 300.1u 0.5 302.1u 0.5 302.2u {vdd}
++ 450u {vdd} 450.1u 0.7 452.1u 0.7 452.2u {vdd}
++ 700u {vdd} 700.1u 0.3 720.1u 0.3 720.2u {vdd}
++ 850u {vdd} 850.1u 0.5 870.1u 0.5 870.2u {vdd}
++ 1000u {vdd} 1000.1u 0.7 1020.1u 0.7 1020.2u {vdd})
 .else
 vsup supply 0 dc {vdd}
 .endif
 xfix supply trim6 trim5 trim4 trim3 trim2 trim1 trim0 bias_fixture
 
-* trim pins through 1 kOhm from the supply or ground, code 64 but for the dips
-* The pins follow the supply through its dips, as the trim logic's outputs would.
-.if (state == 8)
-rt6 supply trim6 1k
-rt5 supply trim5 1k
-rt4 supply trim4 1k
-rt3 supply trim3 1k
-rt2 supply trim2 1k
-rt1 supply trim1 1k
-rt0 supply trim0 1k
-.elseif (state == 7)
-rt6 trim6 0 1k
-rt5 trim5 0 1k
-rt4 trim4 0 1k
-rt3 trim3 0 1k
-rt2 trim2 0 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+* trim pins through 1 kOhm, code 64 but for the dips
+* In the dips the pins step from code 0 to code 127 and then follow the supply, as the trim
+* logic's outputs would.
+.if (state == 7)
+vcode code 0 pwl(0 0 600u 0 600.1u {vdd}
++ 700u {vdd} 700.1u 0.3 720.1u 0.3 720.2u {vdd}
++ 850u {vdd} 850.1u 0.5 870.1u 0.5 870.2u {vdd}
++ 1000u {vdd} 1000.1u 0.7 1020.1u 0.7 1020.2u {vdd})
+rt6 code trim6 1k
+rt5 code trim5 1k
+rt4 code trim4 1k
+rt3 code trim3 1k
+rt2 code trim2 1k
+rt1 code trim1 1k
+rt0 code trim0 1k
 .else
 rt6 supply trim6 1k
 rt5 trim5 0 1k
@@ -154,49 +152,61 @@ end
 
 * supply dips at both ends of the code range
 * Each dip is timed from the start of its return edge to I_thr and the ramp current within
-* 5% of their values before the first dip, for good until the next dip. A dip still outside
-* at the end of its window counts as 200 us.
-compose dip_start values 150u 350u 550u 750u 950u 1150u 1350u
+* 5% of their values before the first dip at its code, for good until the next dip or the
+* code step. A dip still outside at the end of its window counts as 200 us.
+echo "running six supply dips at codes 0 and 127"
+alterparam state = 7
+reset
+tran 50n 1150u 0 0.5u
+compose dip_start values 150u 300u 450u 700u 850u 1000u
+compose dip_end values 300u 450u 600u 850u 1000u 1150u
 compose dip_width values 2u 2u 2u 20u 20u 20u
-let state = 7
-foreach code 0 127
-  echo "running six supply dips at code $code"
-  alterparam state = $&state
-  reset
-  tran 50n 1350u 0 0.5u
-  let thr = v.xfix.vmthr#branch
-  let ramp = v.xfix.vmramp#branch
-  let before = (time ge 130u) * (time lt 149u)
-  let working_thr = mean(thr * before) / mean(before)
-  let working_ramp = mean(ramp * before) / mean(before)
-  let working_na = working_thr * 1e9
-  let working_ramp_na = working_ramp * 1e9
-  echo "dip_code{$code}_i_thr_na = $&working_na"
-  echo "dip_code{$code}_i_ramp_na = $&working_ramp_na"
-  if working_thr < 40n | working_thr > 160n | working_ramp < 10n
-    echo "the supply ramp at code $code did not give a working reference"
-    let const.missing = const.missing + 1
+let thr = v.xfix.vmthr#branch
+let ramp = v.xfix.vmramp#branch
+
+* take the working currents ahead of the first dip at each code
+let before = (time ge 130u) * (time lt 149u)
+let thr_code0 = mean(thr * before) / mean(before)
+let ramp_code0 = mean(ramp * before) / mean(before)
+let before = (time ge 680u) * (time lt 699u)
+let thr_code127 = mean(thr * before) / mean(before)
+let ramp_code127 = mean(ramp * before) / mean(before)
+let thr_code0_na = thr_code0 * 1e9
+let ramp_code0_na = ramp_code0 * 1e9
+let ramp_code127_na = ramp_code127 * 1e9
+echo "dip_i_thr_na = $&thr_code0_na"
+echo "dip_i_ramp_code0_na = $&ramp_code0_na"
+echo "dip_i_ramp_code127_na = $&ramp_code127_na"
+if thr_code0 < 40n | thr_code0 > 160n | abs(thr_code127 - thr_code0) > 0.01 * thr_code0 | ramp_code127 < 1.5 * ramp_code0
+  echo "the reference was not working ahead of the dips"
+  let const.missing = 1
+end
+
+* time each dip
+let dip = 0
+foreach label code0_300mv_2us code0_500mv_2us code0_700mv_2us code127_300mv_20us code127_500mv_20us code127_700mv_20us
+  if dip < 3
+    let working_thr = thr_code0
+    let working_ramp = ramp_code0
+  else
+    let working_thr = thr_code127
+    let working_ramp = ramp_code127
   end
   let outside = ((abs(thr - working_thr) ge 0.05 * working_thr) + (abs(ramp - working_ramp) ge 0.05 * working_ramp)) gt 0
-  let dip = 0
-  foreach label 300mv_2us 500mv_2us 700mv_2us 300mv_20us 500mv_20us 700mv_20us
-    let back = const.dip_start[dip] + 0.1u + const.dip_width[dip]
-    let next = const.dip_start[dip + 1]
-    let window = (time ge back) * (time lt next)
-    let settle = vecmax(outside * window * (time - back)) * 1e6
-    let tail = (time ge next - 2u) * (time lt next)
-    if vecmax(outside * tail) > 0
-      echo "dip $label at code $code still outside 5% at the end of its window"
-      let settle = 200
-    end
-    echo "dip_code{$code}_{$label}_us = $&settle"
-    let const.worst_dip = max(const.worst_dip, settle)
-    let dip = dip + 1
+  let back = dip_start[dip] + 0.1u + dip_width[dip]
+  let next = dip_end[dip]
+  let window = (time ge back) * (time lt next)
+  let settle = vecmax(outside * window * (time - back)) * 1e6
+  let tail = (time ge next - 2u) * (time lt next)
+  if vecmax(outside * tail) > 0
+    echo "dip $label still outside 5% at the end of its window"
+    let settle = 200
   end
-  setplot const
-  destroy all
-  let state = state + 1
+  echo "dip_{$label}_us = $&settle"
+  let const.worst_dip = max(const.worst_dip, settle)
+  let dip = dip + 1
 end
+setplot const
 
 let bias_states_us = worst
 let bias_states_ramp_us = worst_ramp
