@@ -160,6 +160,10 @@ let const.gain = onoise_spectrum[0] / inoise_spectrum[0]
 setplot const
 let comp_noise_uv = stage1_total / gain * 1e6
 echo "comp_gain = $&gain"
+if gain < 3
+  echo "the comparator's first stage is not balanced, no figures printed"
+  quit
+end
 
 * relative noise of Vref less the ramp current, averaged over one period
 * The period is that of a trimmed part.
