@@ -334,3 +334,34 @@ oscillator. KLU saved about 20%, which left 1297 CPU-s at typical (0.570 uW), an
 minutes. The bench now measures its power over one period from 100 us instead of two from 130 us, because an
 average current needs only 1% settling, and takes 853 CPU-s (0.573 uW). Runs: bench ``power`` at tt before and
 after each change.
+
+Supply-dip states that no dip reaches
+-------------------------------------
+
+The first ``bias_dip`` row timed recovery from states set by hand with the supply up: the core off with the
+start-up sense node charged to VDD, and the DAC line off with its kick node charged. Those states gave over
+200 us at tt and slow. A real dip never leaves them, because both arming nodes follow the supply down. The sense
+node discharges backwards through XS1, whose gate sits near ground while the supply is low, and the kick node
+through XMKICKL in the same way. At the start of every return edge the sense node was within 22 mV of the dipped
+supply and the kick node within 50 mV, and the start-up leg injected again (I_thr peaked at 2.9 uA at tt). The
+bench now dips the supply itself, from the corner's supply to 0.3, 0.5 and 0.7 V for 2 us at code 0 and for
+20 us at code 127, with 100 ns edges through 10 ohm, and times the return to within 5% of working. The slowest
+dip, 20 us to 0.3 V at code 127, recovers in 65.6, 39.1 and 60.6 us at tt, slow and fast. Runs: bench
+``bias_states`` at each corner before (6204505) and after (0661c06).
+
+The first cut of that bench added the two currents' outside flags, so a point where both were outside counted
+twice, and it read 120 us at tt where the slowest dip takes 65.6 us. A code step inside a dip's window also
+made that dip read 200 us. The flags are now compared with zero, and each window ends at the code step. Runs:
+bench ``bias_states`` at tt on the first cut.
+
+Split power bench stopped on the supply node
+--------------------------------------------
+
+The power bench now runs the oscillator and the idle trim logic as two parts of one deck, the logic clocked at
+the oscillator's measured period. Its first cut ramped the logic's supply and released reset at 20 us, as the
+joined bench had done. It stopped with "timestep too small" on vdd at 55 us, at the logic's second clock edge,
+after 6 CPU-minutes. A copy of the logic's part showed why it was slow: every time step of the 383 cells costs
+about 0.16 s. The logic's part now starts from its operating point at full supply, releases reset at 1 us and
+measures one clock period between falling edges after one rising edge. It passes, and reads 55.9 nA (54.6 nA
+in the joined bench). What made the first cut stop was not isolated. Runs: bench ``power`` at tt before and
+after, and copies of its logic part run alone with ngspice.
