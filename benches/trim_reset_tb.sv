@@ -6,7 +6,7 @@ module trim_reset_tb;
   localparam real RefPeriodNs = 1.0e9 / 32768.0;
   localparam real WindowNs = 1024 * RefPeriodNs;
   localparam logic [6:0] FuseCode = 7'd42;
-  localparam int SearchCycles = 7 * 1060;
+  localparam int SearchCycles = 8 * 1060;
   localparam int Phases = 3;
 
   logic       clk_ref;

@@ -20,11 +20,12 @@ module trimosc_trim (
   localparam logic [11:0] KeepMaxCount = 12'd1026;
   localparam logic [11:0] MinCount = 12'd256;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     Idle,
     Settle,
     Window,
-    Close
+    Close,
+    Decide
   } state_t;
 
   // reference domain
@@ -34,9 +35,15 @@ module trimosc_trim (
   logic [6:0]  step_bit;
   logic        window_ref;
   logic        clear_osc;
-  logic [2:0]  start_sync;
+  logic [1:0]  start_sync;
+  logic        start_armed;
   logic [1:0]  closed_sync;
   logic        closed_seen;
+  logic        keep_flag;
+  logic        low_flag;
+  logic        probe_nearer;
+  logic [5:0]  seventh_offset;
+  logic        probe_upper;
 
   // oscillator domain
   logic [1:0]  window_sync;
@@ -47,12 +54,18 @@ module trimosc_trim (
   logic        count_clk;
   logic [11:0] edge_count;
 
-  logic        start_rise;
   logic        closed;
-  logic        keep;
+  logic [5:0]  offset;
+  logic [6:0]  offset_sum;
+  logic        nearer;
+  logic        probing;
   logic [6:0]  kept;
+  logic [6:0]  probe;
+  logic [6:0]  nearest;
 
-  assign code = busy ? trial : (done ? result : fuse_code);
+  // drive the trial code, then the found code, which stays in the trial register once done
+  assign code = probing ? probe : (busy || done ? trial : fuse_code);
+  assign result = done ? trial : '0;
 
   // synchronise start and the window-closed toggle
   // The start synchroniser resets to ones, so a start held high through reset is not an edge.
@@ -61,45 +74,79 @@ module trimosc_trim (
       start_sync  <= '1;
       closed_sync <= '0;
     end else begin
-      start_sync  <= {start_sync[1:0], start};
+      start_sync  <= {start_sync[0], start};
       closed_sync <= {closed_sync[0], closed_toggle};
     end
 
-  assign start_rise = start_sync[1] & ~start_sync[2];
   assign closed = closed_sync[1] ^ closed_seen;
 
-  // keep rule
-  // The count is read only after the closed toggle, and it holds until the next window opens.
-  assign keep = edge_count <= KeepMaxCount;
-  assign kept = keep ? trial : (trial & ~step_bit);
+  // capture the window's verdicts
+  // The count is still counting while a window is open, so it is sampled only in the cycle that sees the
+  // synchronised close toggle, and the sequence reads nothing but these flops.
+  // Take the count less 1024 as a signed offset from its low six bits, saturated at -32 and +31.
+  always_comb
+    if (edge_count[11:5] == 7'b0100000 || edge_count[11:5] == 7'b0011111) offset = edge_count[5:0];
+    else if (edge_count[11:10] == '0) offset = 6'b100000;
+    else offset = 6'b011111;
+
+  // The upper code is nearer to 1024 when the two counts add up to less than 2048, and a tie keeps the
+  // lower code.
+  assign offset_sum = {offset[5], offset} + {seventh_offset[5], seventh_offset};
+  assign nearer = probe_upper ? offset_sum[6] : !offset_sum[6];
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      keep_flag        <= 1'b0;
+      low_flag         <= 1'b0;
+      probe_nearer     <= 1'b0;
+      seventh_offset   <= '0;
+    end else if (state == Close && closed) begin
+      keep_flag    <= edge_count <= KeepMaxCount;
+      low_flag     <= edge_count < MinCount;
+      probe_nearer <= nearer;
+      if (step_bit[0]) seventh_offset <= offset;
+    end
+
+  // probe the seventh trial's other neighbour
+  // The trial register keeps the seventh trial through the eighth window. That trial is odd, so the probe
+  // is the trial plus one when it was kept, and the trial with bit 0 cleared when it was not.
+  assign kept = keep_flag ? trial : (trial & ~step_bit);
+  assign probing = busy && step_bit == '0;
+  assign probe = probe_upper ? trial + 1'b1 : {trial[6:1], 1'b0};
+  assign nearest = probe_nearer ? probe : trial;
 
   // search sequence
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      state       <= Idle;
-      timer       <= '0;
-      trial       <= '0;
-      step_bit    <= '0;
-      window_ref  <= 1'b0;
-      clear_osc   <= 1'b0;
-      closed_seen <= 1'b0;
-      busy        <= 1'b0;
-      done        <= 1'b0;
-      error       <= 1'b0;
-      result      <= '0;
+      state        <= Idle;
+      timer        <= '0;
+      trial        <= '0;
+      step_bit     <= '0;
+      window_ref   <= 1'b0;
+      clear_osc    <= 1'b0;
+      closed_seen  <= 1'b0;
+      start_armed  <= 1'b0;
+      probe_upper  <= 1'b0;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      error        <= 1'b0;
     end else begin
       case (state)
+        // Arm start only once it is seen low while idle, so a start that rose during a search never
+        // begins another one.
         Idle:
-          if (start_rise) begin
-            state     <= Settle;
-            timer     <= '0;
-            trial     <= 7'b100_0000;
-            step_bit  <= 7'b100_0000;
-            clear_osc <= 1'b1;
-            busy      <= 1'b1;
-            done      <= 1'b0;
-            error     <= 1'b0;
-            result    <= '0;
+          if (!start_sync[1]) begin
+            start_armed <= 1'b1;
+          end else if (start_armed) begin
+            state       <= Settle;
+            timer       <= '0;
+            trial       <= 7'b100_0000;
+            step_bit    <= 7'b100_0000;
+            clear_osc   <= 1'b1;
+            start_armed <= 1'b0;
+            busy        <= 1'b1;
+            done        <= 1'b0;
+            error       <= 1'b0;
           end
 
         Settle: begin
@@ -125,33 +172,48 @@ module trimosc_trim (
         Close: begin
           timer <= timer + 1'b1;
           if (closed) begin
+            state       <= Decide;
             closed_seen <= closed_sync[1];
-            if (edge_count < MinCount) begin
-              state <= Idle;
-              busy  <= 1'b0;
-              error <= 1'b1;
-            end else if (step_bit[0]) begin
-              state <= Idle;
-              busy  <= 1'b0;
-              if (kept == '0 || kept == '1) begin
-                error <= 1'b1;
-              end else begin
-                done   <= 1'b1;
-                result <= kept;
-              end
-            end else begin
-              state     <= Settle;
-              timer     <= '0;
-              trial     <= kept | (step_bit >> 1);
-              step_bit  <= step_bit >> 1;
-              clear_osc <= 1'b1;
-            end
           end else if (timer == CloseCycles - 1) begin
             state <= Idle;
             busy  <= 1'b0;
             error <= 1'b1;
           end
         end
+
+        Decide:
+          if (low_flag) begin
+            state <= Idle;
+            busy  <= 1'b0;
+            error <= 1'b1;
+          end else if (step_bit == '0) begin
+            state <= Idle;
+            busy  <= 1'b0;
+            if (nearest == '1) begin
+              error <= 1'b1;
+            end else begin
+              done   <= 1'b1;
+              trial  <= nearest;
+            end
+          end else if (step_bit[0]) begin
+            if (kept == '0 || kept == '1) begin
+              state <= Idle;
+              busy  <= 1'b0;
+              error <= 1'b1;
+            end else begin
+              state       <= Settle;
+              timer       <= '0;
+              step_bit    <= '0;
+              probe_upper <= keep_flag;
+              clear_osc   <= 1'b1;
+            end
+          end else begin
+            state     <= Settle;
+            timer     <= '0;
+            trial     <= kept | (step_bit >> 1);
+            step_bit  <= step_bit >> 1;
+            clear_osc <= 1'b1;
+          end
 
         default: state <= Idle;
       endcase
