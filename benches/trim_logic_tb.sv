@@ -9,6 +9,9 @@ module trim_logic_tb;
   localparam int CloseCycles = 16;
   localparam int KeepMaxCount = 1026;
   localparam int MinCount = 256;
+  localparam int TargetCount = 1024;
+  localparam int MaxDistance = 63;
+  localparam int Steps = 8;
   localparam int MaxCycles = 40000;
   localparam logic [6:0] FuseCode = 7'd42;
 
@@ -35,6 +38,11 @@ module trim_logic_tb;
   bit    want_seen;
   int    ideal_count;
   int    ideal_code;
+  int    ideal_step;
+  int    expect_result;
+  int    stop_window;
+  int    late_start;
+  int    late_hold;
   real   corner_vdd;
   real   corner_temp;
 
@@ -82,9 +90,9 @@ module trim_logic_tb;
   // reference clock
   always #(RefPeriodNs / 2.0) clk_ref = ~clk_ref;
 
-  // ideal oscillator with exactly ideal_count + (code - ideal_code) edges in every window
+  // ideal oscillator with exactly ideal_count + ideal_step * (code - ideal_code) edges in every window
   function automatic real ideal_half_period_ns(input logic [6:0] trial);
-    return WindowCycles * RefPeriodNs / (2.0 * (ideal_count + int'(trial) - ideal_code));
+    return WindowCycles * RefPeriodNs / (2.0 * (ideal_count + ideal_step * (int'(trial) - ideal_code)));
   endfunction
 
   initial begin
@@ -156,6 +164,14 @@ module trim_logic_tb;
     end
   endtask
 
+  // distance of a count from the target, as the logic saturates it
+  function automatic int distance(input int count);
+    int offset;
+
+    offset = count >= TargetCount ? count - TargetCount : TargetCount - count;
+    return offset > MaxDistance ? MaxDistance : offset;
+  endfunction
+
   function automatic string decision_name(input bit kept);
     if (kept) return "kept";
     return "cleared";
@@ -168,6 +184,11 @@ module trim_logic_tb;
     repeat (cycles) @(negedge clk_ref);
     start = 1'b0;
   endtask
+
+  // step and window end of the search being checked, for stimulus that aims at them
+  int step_now = -1;
+  int close_now = 0;
+  int answer_now = 0;
 
   // Start a search and check every step against the bench's own edge counts.
   task automatic checked_search(input string label, output int outcome, output logic [6:0] found,
@@ -183,6 +204,11 @@ module trim_logic_tb;
     logic [6:0] kept;
     logic [6:0] kept_next;
     logic [6:0] cleared_next;
+    logic [6:0] lower;
+    logic [6:0] nearest;
+    int         seventh_count;
+    bit         eighth_upper;
+    bit         pick_upper;
     logic       event_busy;
     logic       event_done;
     logic       event_error;
@@ -213,10 +239,14 @@ module trim_logic_tb;
     load = ref_cycle;
     trial = 7'b100_0000;
     step_bit = 7'b100_0000;
-    for (step = 0; step < 7; step++) begin
+    seventh_count = 0;
+    eighth_upper = 1'b0;
+    for (step = 0; step < Steps; step++) begin
       steps = step + 1;
       where = $sformatf("%s step %0d", label, step);
       close = load + SettleCycles + WindowCycles;
+      step_now = step;
+      close_now = close;
       if (code !== trial) miss($sformatf("%s: trial code %0d, expected %0d", where, code, trial));
 
       // hold the trial through settling and the window
@@ -229,14 +259,15 @@ module trim_logic_tb;
         end
       end
 
-      // wait for the decision
-      while (busy === 1'b1 && code === trial && ref_cycle <= close + CloseCycles) @(negedge clk_ref);
+      // wait for the decision, one cycle after the close is seen
+      while (busy === 1'b1 && code === trial && ref_cycle <= close + CloseCycles + 1) @(negedge clk_ref);
       event_cycle = ref_cycle;
       event_busy = busy;
       event_done = done;
       event_error = error;
       event_code = code;
       event_result = result;
+      answer_now = event_cycle;
       while (ref_cycle < close + ToggleCycles) @(negedge clk_ref);
 
       // count the window's edges
@@ -248,8 +279,18 @@ module trim_logic_tb;
       keep = count <= KeepMaxCount;
       kept = keep ? trial : (trial & ~step_bit);
       if (count == want_count) want_seen = 1'b1;
+
+      // nearer of the two neighbours after the eighth window, the lower one on a tie
+      lower = eighth_upper ? trial - 7'd1 : trial;
+      if (eighth_upper) pick_upper = distance(count) < distance(seventh_count);
+      else pick_upper = distance(seventh_count) < distance(count);
+      nearest = lower + pick_upper;
+
       if (timeout_due) verdict = "no close";
       else if (count < MinCount) verdict = "below 256";
+      else if (step == Steps - 1)
+        verdict = $sformatf("nearer code %0d (distances %0d and %0d)", nearest, distance(seventh_count),
+                            distance(count));
       else if (keep) verdict = "keep";
       else verdict = "clear";
       $display("  %s trial %0d count %0d %s, logic answered %0d cycles after the window",
@@ -272,30 +313,59 @@ module trim_logic_tb;
         return;
       end
 
-      if (event_cycle > close + CloseCycles) begin
-        miss($sformatf("%s: no decision within %0d cycles of the window", where, CloseCycles));
+      if (event_cycle > close + CloseCycles + 1) begin
+        miss($sformatf("%s: no decision within %0d cycles of the window", where, CloseCycles + 1));
         return;
       end
 
-      // last step
-      if (step_bit == 7'd1) begin
-        rule_code = kept;
-        if (kept == 7'd0 || kept == 7'd127) begin
+      // eighth window
+      if (step == Steps - 1) begin
+        if (nearest == 7'd127) begin
           if (event_busy !== 1'b0 || event_error !== 1'b1 || event_done !== 1'b0 ||
               event_code !== fuse_code)
-            miss($sformatf("%s: result %0d must end in error, got busy %b done %b error %b code %0d",
-                           where, kept, event_busy, event_done, event_error, event_code));
+            miss($sformatf("%s: nearer code 127 must end in error, got busy %b done %b error %b code %0d",
+                           where, event_busy, event_done, event_error, event_code));
           outcome = Failed;
         end else begin
           if (event_busy !== 1'b0 || event_done !== 1'b1 || event_error !== 1'b0 ||
-              event_result !== kept || event_code !== kept)
+              event_result !== nearest || event_code !== nearest)
             miss($sformatf("%s: expected done with %0d, got busy %b done %b error %b result %0d code %0d",
-                           where, kept, event_busy, event_done, event_error, event_result, event_code));
+                           where, nearest, event_busy, event_done, event_error, event_result, event_code));
           outcome = event_done === 1'b1 ? Done : Lost;
         end
         found = event_result;
         check_end(where);
         return;
+      end
+
+      // seventh window, which ends in error at code 0 or 127 and otherwise tries the other neighbour
+      if (step_bit == 7'd1) begin
+        rule_code = kept;
+        if (kept == 7'd0 || kept == 7'd127) begin
+          if (event_busy !== 1'b0 || event_error !== 1'b1 || event_done !== 1'b0 ||
+              event_code !== fuse_code)
+            miss($sformatf("%s: code %0d must end in error, got busy %b done %b error %b code %0d",
+                           where, kept, event_busy, event_done, event_error, event_code));
+          outcome = Failed;
+          check_end(where);
+          return;
+        end
+        kept_next = trial + 7'd1;
+        cleared_next = trial - 7'd1;
+        if (event_busy !== 1'b1 || (event_code !== kept_next && event_code !== cleared_next)) begin
+          miss($sformatf("%s: no eighth trial after the window (busy %b error %b code %0d)", where,
+                         event_busy, event_error, event_code));
+          return;
+        end
+        if ((event_code === kept_next) != keep)
+          miss($sformatf("%s: trial %0d with %0d edges was %s, against the keep rule", where, trial,
+                         count, decision_name(event_code === kept_next)));
+        seventh_count = count;
+        eighth_upper = event_code === kept_next;
+        trial = event_code;
+        step_bit = '0;
+        load = event_cycle;
+        continue;
       end
 
       // next trial, which shows the decision
@@ -330,8 +400,8 @@ module trim_logic_tb;
     ending = "";
     if (outcome == Done) ending = $sformatf(" with result %0d", found);
     if (!$isunknown(rule_code))
-      ending = {ending, $sformatf(", the keep rule on the bench's counts gives %0d", rule_code)};
-    $display("  %s: %s after %0d of 7 steps%s", label, outcome_name(outcome), steps, ending);
+      ending = {ending, $sformatf(", the keep rule of the first seven windows gives %0d", rule_code)};
+    $display("  %s: %s after %0d of %0d steps%s", label, outcome_name(outcome), steps, Steps, ending);
     if (expected != "" && outcome_name(outcome) != expected)
       miss($sformatf("%s: ended %s, expected %s", label, outcome_name(outcome), expected));
     if (expected_steps > 0 && steps != expected_steps)
@@ -347,6 +417,8 @@ module trim_logic_tb;
     judge_search("search", outcome, found, rule_code, steps, expect_outcome, expect_steps);
     if (expect_code >= 0 && rule_code !== expect_code[6:0])
       miss($sformatf("search: the keep rule gives %0d, expected %0d", rule_code, expect_code));
+    if (expect_result >= 0 && found !== expect_result[6:0])
+      miss($sformatf("search: result %0d, expected %0d", found, expect_result));
     if (want_count > 0 && !want_seen) miss($sformatf("no window held exactly %0d edges", want_count));
   endtask
 
@@ -354,18 +426,18 @@ module trim_logic_tb;
     int outcome, steps;
     logic [6:0] found, rule_code;
 
-    // stop the oscillator halfway through the third window
+    // stop the oscillator halfway through the given window
     fork
       checked_search("stopping", outcome, found, rule_code, steps);
       begin
         wait (busy === 1'b1);
-        repeat (2 * (SettleCycles + WindowCycles + 5) + SettleCycles + WindowCycles / 2)
-          @(posedge clk_ref);
+        wait (step_now == stop_window - 1);
+        while (ref_cycle < close_now - WindowCycles / 2) @(posedge clk_ref);
         #(RefPeriodNs * 0.37);
         vdd = 0.0;
       end
     join
-    judge_search("stopping", outcome, found, rule_code, steps, "error", 3);
+    judge_search("stopping", outcome, found, rule_code, steps, "error", stop_window);
 
     // Restart the oscillator after the next search has cleared its window flops and before its
     // first window opens, where a stale window would join the new one.
@@ -382,7 +454,7 @@ module trim_logic_tb;
         vdd = corner_vdd;
       end
     join
-    judge_search("restarted", outcome, found, rule_code, steps, "done", 7);
+    judge_search("restarted", outcome, found, rule_code, steps, "done", Steps);
   endtask
 
   task automatic run_reset();
@@ -409,7 +481,7 @@ module trim_logic_tb;
     end
 
     checked_search("after reset", outcome, found, rule_code, steps);
-    judge_search("after reset", outcome, found, rule_code, steps, "done", 7);
+    judge_search("after reset", outcome, found, rule_code, steps, "done", Steps);
 
     // reset once done
     #(RefPeriodNs * 0.33);
@@ -455,12 +527,63 @@ module trim_logic_tb;
         pulse_during_search(1);
       end
     join
-    judge_search("pulsed", outcome, found, rule_code, steps, "done", 7);
+    judge_search("pulsed", outcome, found, rule_code, steps, "done", Steps);
 
     // a new search once done
     repeat (10) @(negedge clk_ref);
     checked_search("second", outcome, found, rule_code, steps);
-    judge_search("second", outcome, found, rule_code, steps, "done", 7);
+    judge_search("second", outcome, found, rule_code, steps, "done", Steps);
+  endtask
+
+  task automatic run_late_start();
+    int         outcome, steps;
+    int         rise_cycle;
+    int         end_cycle;
+    logic [6:0] found, rule_code;
+    logic [6:0] end_result;
+
+    // raise start late_start cycles after the last window closes and hold it for late_hold cycles
+    rise_cycle = -1;
+    fork
+      checked_search("late start", outcome, found, rule_code, steps);
+      begin
+        wait (busy === 1'b1);
+        wait (step_now == Steps - 1);
+        while (ref_cycle < close_now + late_start) @(negedge clk_ref);
+        #(RefPeriodNs * 0.29);
+        start = 1'b1;
+        rise_cycle = ref_cycle;
+        $display("  start raised %0d cycles after the last window, busy %b", ref_cycle - close_now, busy);
+      end
+    join
+    judge_search("late start", outcome, found, rule_code, steps, "done", Steps);
+    end_cycle = answer_now;
+    end_result = result;
+    if (rise_cycle < 0 || rise_cycle > end_cycle - 2) begin
+      miss($sformatf("start rose at cycle %0d, not two cycles ahead of the end at cycle %0d", rise_cycle,
+                     end_cycle));
+      return;
+    end
+
+    // A start that rose during the search must leave the result alone, before and after it falls.
+    while (ref_cycle < rise_cycle + late_hold) @(negedge clk_ref);
+    start = 1'b0;
+    repeat (40) begin
+      @(negedge clk_ref);
+      if (busy !== 1'b0 || done !== 1'b1 || error !== 1'b0 || result !== end_result ||
+          code !== end_result) begin
+        miss($sformatf("a start raised %0d cycles before the end moved the outputs %0d cycles after it %s",
+                       end_cycle - rise_cycle, ref_cycle - end_cycle,
+                       $sformatf("(busy %b done %b result %0d)", busy, done, result)));
+        return;
+      end
+    end
+
+    // a fresh start once it has been low
+    pulse_start(2);
+    repeat (3) @(negedge clk_ref);
+    if (busy !== 1'b1 || done !== 1'b0 || result !== 7'd0)
+      miss($sformatf("no new search after start fell and rose again (busy %b done %b)", busy, done));
   endtask
 
   initial begin
@@ -472,6 +595,11 @@ module trim_logic_tb;
     if (!$value$plusargs("want_count=%d", want_count)) want_count = 0;
     if (!$value$plusargs("ideal_count=%d", ideal_count)) ideal_count = 0;
     if (!$value$plusargs("ideal_code=%d", ideal_code)) ideal_code = 0;
+    if (!$value$plusargs("ideal_step=%d", ideal_step)) ideal_step = 1;
+    if (!$value$plusargs("expect_result=%d", expect_result)) expect_result = -1;
+    if (!$value$plusargs("stop_window=%d", stop_window)) stop_window = 3;
+    if (!$value$plusargs("late_start=%d", late_start)) late_start = 3;
+    if (!$value$plusargs("late_hold=%d", late_hold)) late_hold = 10;
     if (!$value$plusargs("vdd=%f", corner_vdd)) corner_vdd = 1.2;
     if (!$value$plusargs("temp=%f", corner_temp)) corner_temp = 27.0;
     source = FromModel;
@@ -498,6 +626,7 @@ module trim_logic_tb;
     else if (scenario == "stopping") run_stopping();
     else if (scenario == "reset") run_reset();
     else if (scenario == "restart") run_restart();
+    else if (scenario == "late_start") run_late_start();
     else miss($sformatf("unknown scenario %s", scenario));
     finish_case();
   end

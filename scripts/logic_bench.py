@@ -25,17 +25,38 @@ CASES = [
     ("fast_minus_4pct", "fast", 0.96, ["expect=done"]),
     ("fast_plus_4pct", "fast", 1.04, ["expect=done"]),
     ("count_1026", "tt", 1.0, ["ideal", "ideal_count=1026", "ideal_code=96", "expect=done",
-                               "expect_code=96", "want_count=1026"]),
+                               "expect_code=96", "expect_result=96", "want_count=1026"]),
     ("count_1027", "tt", 1.0, ["ideal", "ideal_count=1027", "ideal_code=32", "expect=done",
-                               "expect_code=31", "want_count=1027"]),
+                               "expect_code=31", "expect_result=31", "want_count=1027"]),
+    ("upper_nearer_odd", "tt", 1.0, ["ideal", "ideal_count=1020", "ideal_code=61", "ideal_step=7",
+                                     "expect=done", "expect_code=61", "expect_result=62"]),
+    ("upper_nearer_even", "tt", 1.0, ["ideal", "ideal_count=1020", "ideal_code=60", "ideal_step=7",
+                                      "expect=done", "expect_code=60", "expect_result=61"]),
+    ("lower_nearer_odd", "tt", 1.0, ["ideal", "ideal_count=1022", "ideal_code=61", "ideal_step=7",
+                                     "expect=done", "expect_code=61", "expect_result=61"]),
+    ("lower_nearer_even", "tt", 1.0, ["ideal", "ideal_count=1022", "ideal_code=60", "ideal_step=7",
+                                      "expect=done", "expect_code=60", "expect_result=60"]),
+    ("tie_odd", "tt", 1.0, ["ideal", "ideal_count=1021", "ideal_code=61", "ideal_step=6",
+                            "expect=done", "expect_code=61", "expect_result=61"]),
+    ("tie_even", "tt", 1.0, ["ideal", "ideal_count=1021", "ideal_code=60", "ideal_step=6",
+                             "expect=done", "expect_code=60", "expect_result=60"]),
+    ("nearer_is_127", "tt", 1.0, ["ideal", "ideal_count=1020", "ideal_code=126", "ideal_step=7",
+                                  "expect=error", "expect_steps=8", "expect_code=126"]),
     ("osc_stopped_low", "tt", 1.0, ["stopped", "expect=error", "expect_steps=1"]),
     ("osc_stopped_high", "tt", 1.0, ["held_high", "expect=error", "expect_steps=1"]),
     ("osc_stops_mid_search", "tt", 1.0, ["scenario=stopping"]),
+    ("osc_stops_in_eighth", "tt", 1.0, ["scenario=stopping", "stop_window=8"]),
     ("too_fast_for_span", "tt", 1.6, ["expect=error", "expect_steps=7", "expect_code=0"]),
     ("too_slow_for_span", "tt", 0.7, ["expect=error", "expect_steps=7", "expect_code=127"]),
     ("count_below_256", "tt", 0.23, ["expect=error", "expect_steps=1"]),
     ("reset_in_window", "tt", 1.0, ["scenario=reset"]),
     ("start_while_busy", "tt", 1.0, ["scenario=restart"]),
+    ("start_in_last_close", "tt", 1.0, ["ideal", "ideal_count=1020", "ideal_code=61", "ideal_step=7",
+                                        "scenario=late_start", "late_start=3", "late_hold=10"]),
+    ("start_two_before_end", "tt", 1.0, ["ideal", "ideal_count=1022", "ideal_code=60", "ideal_step=7",
+                                         "scenario=late_start", "late_start=4", "late_hold=3"]),
+    ("start_held_over_end", "tt", 1.0, ["ideal", "ideal_count=1021", "ideal_code=61", "ideal_step=6",
+                                        "scenario=late_start", "late_start=-500", "late_hold=600"]),
 ]
 
 CORNER_LINE = re.compile(r"^corner\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -120,7 +141,7 @@ def parse_case(text, name):
             if not match:
                 raise BenchError(f"{name}: unreadable result line: {line!r}")
             results.append((match.group(1), int(match.group(2))))
-        elif re.match(r"^  \S.*: (done|error|lost) after \d+ of 7 steps", line):
+        elif re.match(r"^  \S.*: (done|error|lost) after \d+ of 8 steps", line):
             summaries.append(line.strip())
     if not started:
         raise BenchError(f"{name}: the case never started")

@@ -90,19 +90,20 @@ def test_factor_must_be_positive():
 def test_passing_case_reads_no_failures():
     failures, misses, summaries = logic_bench.parse_case(read_case("logic_case_pass.txt"), "tt")
     assert (failures, misses) == (0, [])
-    assert summaries == ["search: done after 7 of 7 steps with result 61, "
-                         "the keep rule on the bench's counts gives 61"]
+    assert summaries == ["search: done after 8 of 8 steps with result 62, "
+                         "the keep rule of the first seven windows gives 62"]
 
 
 def test_failing_case_lists_its_misses():
     failures, misses, _ = logic_bench.parse_case(read_case("logic_case_misses.txt"), "count_1026")
-    assert failures == 2
+    assert failures == 3
     assert misses[0].startswith("search step 1: trial 96 with 1026 edges was cleared")
     assert misses[1] == "search: the keep rule gives 95, expected 96"
+    assert misses[2] == "search: result 95, expected 96"
 
 
 def test_failure_count_must_match_the_misses():
-    text = read_case("logic_case_misses.txt").replace("failures 2", "failures 1")
+    text = read_case("logic_case_misses.txt").replace("failures 3", "failures 2")
     with pytest.raises(logic_bench.BenchError):
         logic_bench.parse_case(text, "count_1026")
 
