@@ -9,9 +9,16 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 # Time clk_osc at 60 kHz, above its fastest real frequency (code 127 at the fast corner, about 55 kHz).
 create_clock -name clk_osc -period 16666.667 [get_ports clk_osc]
 
-# Each crossing passes a two-flop synchroniser, or is read only after a synchronised toggle,
-# so the two clocks are timed apart.
-set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks clk_osc]
+# Clock crossings
+# Each crossing passes a two-flop synchroniser, except the edge count, whose verdict flops load only after
+# the synchronised close toggle, at least one period of each clock after the count's last change. Every
+# crossing is held to one clk_osc period of data path and has no hold check. OpenSTA has no -datapath_only,
+# and -ignore_clock_latency is its counterpart.
+set crossing_delay 16666.667
+set_max_delay -ignore_clock_latency -from [get_clocks clk_osc] -to [get_clocks clk_ref] $crossing_delay
+set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_osc] $crossing_delay
+set_false_path -hold -from [get_clocks clk_osc] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_osc]
 
 # Propagate the clocks once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
