@@ -1,22 +1,27 @@
-* seven-step binary trim search on the transistors, in one transient
+* eight-window binary trim search on the transistors, in one transient
 .control
 set num_threads=1
 save v(clk_out)
 let vh = @vcorner[dc]/2
 let code = 64
 let bit = 64
+let dac = 64
+let probe = 0
+let probe_upper = 0
+let seventh_count = 0
 let k = 0
 
 * trial k waits for its rising edges after tfrom, then measures
 * The first trial starts 130 us after the supply ramp and measures two periods. Each
 * later trial waits 30 us after its code is set, because a large code step settles with
-* a time constant of about 10 us at fast, and measures one period.
-* The final code is measured over two periods.
+* a time constant of about 10 us at fast, and measures one period. Trials 0 to 6 are
+* the seven bits, trial 7 is the probe of the seventh trial's other neighbour, and the
+* found code is measured over two periods.
 let tfrom = 130u
 let stop_at = 170u
-while k < 8
+while k < 9
   let periods = 1
-  if k = 0 | k = 7
+  if k = 0 | k = 8
     let periods = 2
   end
   let last_edge = periods + 1
@@ -41,6 +46,8 @@ while k < 8
   meas tran tb when v(clk_out)=$&vh rise=$&last_edge td=$&tfrom
   let freq = periods/(tb-ta)
   let count = floor(freq*1024/32768)
+
+  * seven bits by the keep rule
   if k < 7
     let trial = code
     let keep = 1
@@ -53,13 +60,50 @@ while k < 8
       let bit = bit/2
       let code = code + bit
     end
-    let b6 = floor(code/64) - 2*floor(code/128)
-    let b5 = floor(code/32) - 2*floor(code/64)
-    let b4 = floor(code/16) - 2*floor(code/32)
-    let b3 = floor(code/8) - 2*floor(code/16)
-    let b2 = floor(code/4) - 2*floor(code/8)
-    let b1 = floor(code/2) - 2*floor(code/4)
-    let b0 = code - 2*floor(code/2)
+    let dac = code
+    if k = 6
+      let seventh_count = count
+      let probe_upper = keep
+      let probe = code + keep
+      let dac = probe
+    end
+  end
+
+  * the nearer of the two neighbours, from offsets of the counts from 1024 clipped to -32 and +31
+  if k = 7
+    let offset_probe = count - 1024
+    let offset_seventh = seventh_count - 1024
+    if offset_probe > 31
+      let offset_probe = 31
+    end
+    if offset_probe < -32
+      let offset_probe = -32
+    end
+    if offset_seventh > 31
+      let offset_seventh = 31
+    end
+    if offset_seventh < -32
+      let offset_seventh = -32
+    end
+    let upper = 0
+    if offset_probe + offset_seventh < 0
+      let upper = 1
+    end
+    echo "trim_probe trial $&probe freq_hz $&freq count $&count upper $&upper"
+    let code = code + upper
+    let dac = code
+  end
+
+  if k = 8
+    echo "trim_final code $&code freq_hz $&freq"
+  else
+    let b6 = floor(dac/64) - 2*floor(dac/128)
+    let b5 = floor(dac/32) - 2*floor(dac/64)
+    let b4 = floor(dac/16) - 2*floor(dac/32)
+    let b3 = floor(dac/8) - 2*floor(dac/16)
+    let b2 = floor(dac/4) - 2*floor(dac/8)
+    let b1 = floor(dac/2) - 2*floor(dac/4)
+    let b0 = dac - 2*floor(dac/2)
     alter @et6[gain] = b6
     alter @et5[gain] = b5
     alter @et4[gain] = b4
@@ -67,8 +111,6 @@ while k < 8
     alter @et2[gain] = b2
     alter @et1[gain] = b1
     alter @et0[gain] = b0
-  else
-    echo "trim_final code $&code freq_hz $&freq"
   end
   let tfrom = time[length(time)-1] + 30u
   let stop_at = tfrom + 30u

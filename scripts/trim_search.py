@@ -11,11 +11,14 @@ from pathlib import Path
 TARGET_HZ = 32768.0
 WINDOW_CYCLES = 1024
 KEEP_MAX_COUNT = 1026
+OFFSET_MIN = -32
+OFFSET_MAX = 31
 STEPS = 7
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_LINE = re.compile(
     r"^trim_step (\d+) trial (\S+) freq_hz (\S+) count (\S+) keep (\S+)\s*$")
+PROBE_LINE = re.compile(r"^trim_probe trial (\S+) freq_hz (\S+) count (\S+) upper (\S+)\s*$")
 FINAL_LINE = re.compile(r"^trim_final code (\S+) freq_hz (\S+)\s*$")
 # The search polls for its edges with this measure, which fails until they have come.
 POLL_FAILURE = re.compile(r"^error: measure\s+edge_check\s")
@@ -44,8 +47,9 @@ def to_freq(text):
 
 
 def parse_log(text):
-    """Return the seven steps and the final (code, freq_hz) from an ngspice log."""
+    """Return the seven steps, the probe and the final (code, freq_hz) from an ngspice log."""
     steps = []
+    probe = None
     final = None
     for line in text.splitlines():
         if line.startswith("trim_step"):
@@ -60,6 +64,17 @@ def parse_log(text):
                 "count": to_int(count, "count"),
                 "keep": to_int(keep, "keep flag"),
             })
+        elif line.startswith("trim_probe"):
+            match = PROBE_LINE.match(line)
+            if not match or probe is not None:
+                raise SearchError(f"unreadable or repeated probe line: {line!r}")
+            trial, freq, count, upper = match.groups()
+            probe = {
+                "trial": to_int(trial, "probe code"),
+                "freq_hz": to_freq(freq),
+                "count": to_int(count, "probe count"),
+                "upper": to_int(upper, "upper flag"),
+            }
         elif line.startswith("trim_final"):
             match = FINAL_LINE.match(line)
             if not match or final is not None:
@@ -67,13 +82,24 @@ def parse_log(text):
             final = (to_int(match.group(1), "final code"), to_freq(match.group(2)))
     if len(steps) != STEPS:
         raise SearchError(f"expected {STEPS} search steps, found {len(steps)}")
+    if probe is None:
+        raise SearchError("no probe of the neighbouring code")
     if final is None:
         raise SearchError("no final measurement")
-    return steps, final
+    return steps, probe, final
 
 
-def check_search(steps, final_code):
-    """Replay the binary search from the logged counts and return the code it finds."""
+def clipped_offset(count):
+    return min(max(count - 1024, OFFSET_MIN), OFFSET_MAX)
+
+
+def upper_is_nearer(lower_count, upper_count):
+    """The logic's rule: the upper code wins when the clipped offsets from 1024 add up below zero."""
+    return clipped_offset(lower_count) + clipped_offset(upper_count) < 0
+
+
+def check_search(steps, probe, final_code):
+    """Replay the search from the logged counts and return the code it finds."""
     code = 0
     for index, step in enumerate(steps):
         bit = 64 >> index
@@ -88,6 +114,25 @@ def check_search(steps, final_code):
             raise SearchError(f"step {index} decision breaks the keep rule")
         if keep:
             code += bit
+    if code in (0, 127):
+        raise SearchError(f"the seven steps ended at code {code}, where the logic flags an error")
+
+    # probe of the seventh trial's other neighbour
+    seventh = steps[-1]
+    probe_upper = seventh["keep"] == 1
+    if probe["trial"] != code + (1 if probe_upper else 0):
+        raise SearchError(f"probe tried {probe['trial']}, expected the other neighbour of {code}")
+    if probe["count"] != window_count(probe["freq_hz"]):
+        raise SearchError(f"probe count {probe['count']} does not match its frequency")
+    if probe_upper:
+        upper = upper_is_nearer(seventh["count"], probe["count"])
+    else:
+        upper = upper_is_nearer(probe["count"], seventh["count"])
+    if probe["upper"] != int(upper):
+        raise SearchError("probe decision breaks the nearer rule")
+    code += int(upper)
+    if code == 127:
+        raise SearchError("the nearer code is 127, where the logic flags an error")
     if code != final_code:
         raise SearchError(f"search found {code}, circuit ran at {final_code}")
     return code
@@ -126,7 +171,13 @@ def build_deck(header, netlist):
 
 
 def describe_step(line):
-    """Return a progress line for a logged search step, or None for any other line."""
+    """Return a progress line for a logged search step or probe, or None for any other line."""
+    match = PROBE_LINE.match(line.strip())
+    if match:
+        trial, freq, count, upper = match.groups()
+        verdict = "upper code nearer" if to_int(upper, "upper flag") else "lower code nearer"
+        return (f"trim_search: probe: code {to_int(trial, 'probe code')} runs at {to_freq(freq) / 1000:.4f} kHz, "
+                f"count {to_int(count, 'probe count')}, {verdict}")
     match = STEP_LINE.match(line.strip())
     if not match:
         return None
@@ -185,8 +236,8 @@ def main():
         return 1
 
     try:
-        steps, (final_code, final_hz) = parse_log(output.text)
-        code = check_search(steps, final_code)
+        steps, probe, (final_code, final_hz) = parse_log(output.text)
+        code = check_search(steps, probe, final_code)
     except (SearchError, ValueError) as problem:
         print(f"trim_search: {problem}", file=sys.stderr)
         return 1
