@@ -5,8 +5,8 @@ module trimosc_model_trim;
 
   localparam real RefHalfNs = 1e9 / 32768.0 / 2.0;
 
-  // seven steps of 8 + 1024 cycles and the window close take about 7252 reference cycles
-  localparam int MaxRefCycles = 9000;
+  // eight steps of 8 + 1024 cycles and the window close take about 8300 reference cycles
+  localparam int MaxRefCycles = 10000;
 
   logic       clk_ref = 1'b0;
   logic       clk_osc;

@@ -19,7 +19,9 @@ def read_result(text):
     match = RESULT_LINE.match(results[0])
     if not match:
         raise BenchError(f"unreadable search result: {results[0]!r}")
-    code, error, _ = (int(group) for group in match.groups())
+    code, error, cycles = (int(group) for group in match.groups())
+    print(f"model_trim: the search ended {cycles} reference cycles ({cycles / 32.768:.1f} ms) after start fell",
+          file=sys.stderr)
     if error:
         raise BenchError("the trim logic flagged an error on the model")
     if not 0 < code < 127:
