@@ -80,20 +80,21 @@ module trimosc_trim (
 
   assign closed = closed_sync[1] ^ closed_seen;
 
-  // capture the window's verdicts
-  // The count is still counting while a window is open, so it is sampled only in the cycle that sees the
-  // synchronised close toggle, and the sequence reads nothing but these flops.
-  // Take the count less 1024 as a signed offset from its low six bits, saturated at -32 and +31.
+  // take the count less 1024 as a signed offset, clipped to -32 and +31
+  // Counts 992 to 1055 give the offset in their low six bits.
   always_comb
     if (edge_count[11:5] == 7'b0100000 || edge_count[11:5] == 7'b0011111) offset = edge_count[5:0];
     else if (edge_count[11:10] == '0) offset = 6'b100000;
     else offset = 6'b011111;
 
-  // The upper code is nearer to 1024 when the two counts add up to less than 2048, and a tie keeps the
-  // lower code.
+  // choose between the two neighbours
+  // The upper code is nearer to 1024 when the two offsets add up to less than zero. A tie keeps the lower code.
   assign offset_sum = {offset[5], offset} + {seventh_offset[5], seventh_offset};
   assign nearer = probe_upper ? offset_sum[6] : !offset_sum[6];
 
+  // capture the window's verdicts
+  // The count still changes while a window is open, so it is sampled only in the cycle that sees the
+  // synchronised close toggle, and the sequence reads nothing but these flops.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       keep_flag        <= 1'b0;
