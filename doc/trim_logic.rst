@@ -88,7 +88,8 @@ When the synchronised window falls, the oscillator domain toggles a flag that pa
 choice) are loaded into flops, which the sequence reads one cycle later. The count holds from the toggle
 until the next window opens. These 9 verdict flops (``keep_flag``, ``low_flag``, ``probe_nearer`` and the
 six bits of ``seventh_offset``) are the only ``clk_ref`` flops that the counter's bits reach in the
-synthesised netlist.
+synthesised netlist. You can list them with ``python3 flow/counter_cone.py build/logic/trimosc_trim.json``
+after ``make logic-netlist``.
 
 ``flow/constraint.sdc`` holds every crossing to one ``clk_osc`` period of data path with
 ``set_max_delay -ignore_clock_latency`` (OpenSTA's counterpart of ``-datapath_only``) and removes the hold
