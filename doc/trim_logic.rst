@@ -182,7 +182,8 @@ model bench wrote at that corner, and its first line names the run.
      - ideal, ``start`` raised in the last window and held 100 cycles past the end
      - the same
 
-At commit ed6171e every case passed (``failures = 0``) in 68 CPU-seconds, on two threads.
+At commit c7a6307 every case passed (``failures = 0``) in 165 s of wall time on two threads, on a shared
+machine. The same cases took 332 CPU-seconds when the script was run alone under ``/usr/bin/time`` there.
 
 Reset test
 ----------
@@ -205,12 +206,13 @@ asserted, summed over three phases. Outputs are sampled four times a reference c
      - reset asserted inside the second window, with ``start`` and ``clk_osc`` unknown while it is held
 
 Each phase then releases reset between clock edges and runs a whole search on an ideal oscillator, which
-must end in ``done``. At commit ed6171e it printed ``unknown_outputs = 0`` in 2 CPU-seconds.
+must end in ``done``. At commit c7a6307 it printed ``unknown_outputs = 0``.
 
 Planted fault
 -------------
 
 ``tests/faults/keep_rule_below_1026.patch`` writes the keep rule as a count below 1026. The sign-off
-applies it to a copy and expects the row on ``logic_bench.failures`` to fail. On a copy at commit ed6171e
-the bench printed ``failures = 8``, with misses in ``count_1026`` (the window of 1026 edges cleared) and in
-every search whose last window held 1026 edges.
+applies it to a copy and expects the row on ``logic_bench.failures`` to fail. On a copy at commit c7a6307
+the bench printed ``failures = 6``, with misses in ``count_1026`` (the window of 1026 edges cleared, and
+the result 95 instead of 96), in ``count_1027`` (result 30 instead of 31) and in ``fast_minus_4pct``, whose
+seventh window held 1026 edges.
