@@ -11,7 +11,7 @@ echo "run: trim search at tt started (about six minutes); the full output goes t
 
 # follow its log until the run ends
 tail --pid="$sim" -n +1 -F "$out/spec/trim/tt/command.log" 2>/dev/null \
-  | grep --line-buffered '^trim_search: step' &
+  | grep --line-buffered -E '^trim_search: (step|probe)' &
 follow=$!
 
 wait "$sim"
