@@ -11,19 +11,15 @@ let probe_upper = 0
 let seventh_count = 0
 let k = 0
 
-* trial k waits for its rising edges after tfrom, then measures
-* The first trial starts 130 us after the supply ramp and measures two periods. Each
-* later trial waits 30 us after its code is set, because a large code step settles with
-* a time constant of about 10 us at fast, and measures one period. Trials 0 to 6 are
-* the seven bits, trial 7 is the probe of the seventh trial's other neighbour, and the
-* found code is measured over two periods.
+* trial k waits for its rising edges after tfrom, then measures one period
+* The first trial starts 130 us after the supply ramp. Each later trial waits 30 us after
+* its code is set, because a large code step settles with a time constant of about 10 us
+* at fast. Trials 0 to 6 are the seven bits, trial 7 is the probe of the seventh trial's
+* other neighbour, and trial 8 measures the found code.
 let tfrom = 130u
-let stop_at = 170u
+let stop_at = 160u
 while k < 9
   let periods = 1
-  if k = 0 | k = 8
-    let periods = 2
-  end
   let last_edge = periods + 1
   let tries = 0
   while tries < 60

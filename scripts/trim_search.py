@@ -163,6 +163,7 @@ def build_deck(header, netlist):
         f".include {ROOT / 'spice' / 'trimosc.spice'}",
         stimulus,
         ".options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear",
+        ".options klu",
         ".tran 20n 2000u 0 50n",
         control,
         ".end",
