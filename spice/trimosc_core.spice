@@ -81,19 +81,41 @@ XR2C q2b rs2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 
 * input swap, phase A: inp = C1, inn = Vref; phase B: inp = Vref, inn = C2
 * Three in series, because an off switch holds Vref against a grounded capacitor
-* in every phase, and one device leaks 130 pA there at ff and 70 C.
-XW1A c1 sw_a w1a VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW1B w1a sw_a w1b VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW1C w1b sw_a inp VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* in every phase, and one device leaks 130 pA there at ff and 70 C. The
+* capacitor side is minimum width, because an on switch's gate tunnelling
+* into the ramp rises from 5 to 21 pA a device between 1.08 and 1.32 V at ff
+* and 70 C for 0.3u, and only from 1 to 4 pA for 0.15u.
+XW1A c1 sw_a w1a VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW1B w1a sw_a w1b VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW1C w1b sw_a inp VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XW2A vref sw_b w2a VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XW2B w2a sw_b w2b VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XW2C w2b sw_b inp VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XW3A vref sw_a w3a VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XW3B w3a sw_a w3b VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XW3C w3b sw_a inn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW4A c2 sw_b w4a VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW4B w4a sw_b w4b VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW4C w4b sw_b inn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW4A c2 sw_b w4a VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW4B w4a sw_b w4b VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW4C w4b sw_b inn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Vref replica of the on switches' gate area
+* Gate tunnelling into the ramp raises I_ramp with the supply. The same kind
+* of current into Vref raises Vref, so the two cancel in C*Vref/I_ramp. Four
+* devices are as many as the leak_vref row allows at ff and 70 C.
+XTV1 vref VDD vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTV2 vref VDD vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTV3 vref VDD vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTV4 vref VDD vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* off-current sources from VDD, which centre both nodes' leakage
+* A long off PMOS gives about 15 pA at ff and 70 C, within 2% over the supply
+* range and the ramp's swing, and scales with temperature as the reset
+* stacks do. Four balance the ramp's stacks, one balances Vref.
+XJR1 ramp VDD VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XJR2 ramp VDD VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XJR3 ramp VDD VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XJR4 ramp VDD VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XJV1 vref VDD VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * comparator
 XCMP VDD VSS inp inn i_comp comp_out trimosc_comp
