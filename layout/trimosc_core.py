@@ -370,19 +370,19 @@ print(f"threshold resistor: {LEGS} legs of {LEG_L} um and two dummies")
 
 # transistor rows below the array, from the bottom up
 rail_vss = Channel(0.8, 0.8, ["VSS"])
-middle = Channel(3.7, 11.4, ["knee", "mirror", "stage1", "stage2", "buffer", "drive", "comp_out", "drive2",
-                             "tail", "starve", "i_comp", "inp", "inn"], pitch=0.9, packed=True)
-rail_vdd = Channel(14.8, 14.8, ["VDD"])
+middle = Channel(3.7, 8.6, ["mirror", "stage2", "stage1", "drive", "comp_out", "drive2",
+                            "tail", "starve", "i_comp", "inp", "inn"], pitch=0.7, packed=True)
+rail_vdd = Channel(12.6, 12.6, ["VDD"])
 # Vref sits beside VSS, and each comparator input only beside VSS or its own
 # capacitor, because a ramping neighbour would couple into Vref through the
 # input that holds Vref in that phase.
 switch_wires = Channel(16.0, 20.2, ["vref", "VSS", "inp", "c1", "ramp", "c2", "inn"])
-switch_gates = Channel(23.2, 26.7, ["st1", "st2", "rs1", "rs2", "sw_a", "sw_b"])
+switch_gates = Channel(23.2, 27.4, ["st1", "st2", "rs1", "rs2", "sw_a", "sw_b", "VDD"])
 channels = [rail_vss, middle, rail_vdd, switch_wires, switch_gates]
-ROW_N, ROW_P, ROW_S = 2.0, 12.6, 21.5
+ROW_N, ROW_P, ROW_S = 2.0, 10.4, 21.5
 
-# comparator PMOS, gates down: starved sources, output chain, bias and tail, then the input pair
-# as ABBA halves between dummies, spaced at the NMOS mirror's pitch
+# comparator PMOS, gates down: starved sources, output chain with the stage2 pull-ups beside the
+# input pair, the pair as ABBA halves between dummies at the NMOS mirror's pitch, then bias and tail
 p_items = [
     ("ntap",),
     ("pmos", 1, 2, "VDD", "i_comp", "starve"),
@@ -392,22 +392,24 @@ p_items = [
     ("ntap",),
     ("pmos", 0.3, 0.13, "VDD", "drive2", "comp_out"),
     ("pmos", 0.15, 0.13, "VDD", "drive", "drive2"),
-    ("pmos", 0.15, 0.13, "starve", "buffer", "drive"),
-    ("pmos", 1, 3, "VDD", "i_comp", "buffer"),
+    ("pmos", 0.15, 0.13, "starve", "stage2", "drive"),
     ("pmos", 1, 2, "VDD", "i_comp", "stage2"),
-    ("pmos", 1, 2, "VDD", "i_comp", "i_comp"),
-    ("pmos", 1, 2, "VDD", "i_comp", "tail"),
-    ("pmos", 1, 2, "VDD", "i_comp", "tail"),
-    ("pmos", 1, 2, "VDD", "i_comp", "tail"),
     ("ntap",),
     ("pmos", 0.5, 1, "VDD", "VDD", "VDD"),
-    ("pmos", 0.5, 1, "tail", "inn", "mirror"),
-    ("pmos", 0.5, 1, "tail", "inp", "stage1"),
-    ("pmos", 0.5, 1, "stage1", "inp", "tail"),
-    ("pmos", 0.5, 1, "mirror", "inn", "tail"),
+    ("pmos", 0.5, 1, "tail", "inp", "mirror"),
+    ("pmos", 0.5, 1, "tail", "inn", "stage1"),
+    ("pmos", 0.5, 1, "stage1", "inn", "tail"),
+    ("pmos", 0.5, 1, "mirror", "inp", "tail"),
     ("pmos", 0.5, 1, "VDD", "VDD", "VDD"),
+    ("ntap",),
+    ("pmos", 1, 2, "VDD", "i_comp", "tail"),
+    ("pmos", 1, 2, "VDD", "i_comp", "tail"),
+    ("pmos", 1, 2, "VDD", "i_comp", "tail"),
+    ("pmos", 1, 3, "VDD", "i_comp", "tail"),
+    ("pmos", 1, 2, "VDD", "i_comp", "i_comp"),
     ("ntap",),
 ]
+PAIR = 11
 PAIR_GAP = 2.0
 
 
@@ -423,9 +425,9 @@ def supply_side_n(net):
 widths = []
 for kind, *spec in p_items:
     widths.append(1.0 if kind == "ntap" else activ_width(kind, spec[0], spec[1]))
-gaps = [PAIR_GAP if 16 <= index < 21 else 1.0 for index in range(len(p_items))]
-pair_left = sum(width + gap for width, gap in zip(widths[:16], gaps[:16]))
-pair_width = sum(width + gap for width, gap in zip(widths[16:22], gaps[16:22])) - gaps[21]
+gaps = [PAIR_GAP if PAIR <= index < PAIR + 5 else 1.0 for index in range(len(p_items))]
+pair_left = sum(width + gap for width, gap in zip(widths[:PAIR], gaps[:PAIR]))
+pair_width = sum(width + gap for width, gap in zip(widths[PAIR:PAIR + 6], gaps[PAIR:PAIR + 6])) - gaps[PAIR + 5]
 P_START = round(CENTER - pair_left - pair_width / 2, 1)
 
 x = P_START
@@ -434,9 +436,11 @@ for index, item in enumerate(p_items):
     placed, x = row([item], x, ROW_P, gaps[index], middle, rail_vdd, -1, supply_side_p)
     p_devices += placed
 box("NWell", P_START - 0.4, ROW_P - 0.6, x - 0.6, ROW_P + 1.6)
-(_, _, _, _, mp12, mp11, mp10, mp9, mp7, *_, dummy_p, _, _, _, _, _) = p_devices
+mp12, mp11, mp10, mp7 = p_devices[4:8]
+dummy_p, mp2a, mp1a, mp1b = p_devices[8:12]
 
-# comparator NMOS, gates up, each under its PMOS partner where there is one
+# comparator NMOS, gates up, the output chain under its PMOS partners and the second stage's
+# pull-down with the clamp between the mirror's inner halves, which keeps stage1 short
 n_items = [
     ("at", mp12.x0 - 1.78),
     ("ptap",),
@@ -445,20 +449,14 @@ n_items = [
     ("at", mp11.x0),
     ("nmos", 0.5, 0.13, "VSS", "drive", "drive2"),
     ("at", mp10.x0),
-    ("nmos", 0.5, 0.13, "VSS", "buffer", "drive"),
-    ("at", mp9.x0),
-    ("nmos", 0.3, 0.6, "VSS", "stage2", "buffer"),
+    ("nmos", 0.5, 0.13, "VSS", "stage2", "drive"),
     ("ptap",),
-    ("nmos", 0.3, 0.6, "VSS", "knee", "knee"),
-    ("nmos", 0.3, 0.6, "knee", "stage2", "stage2"),
-    ("at", dummy_p.x0 - 6.33),
-    ("ptap",),
-    ("nmos", 0.5, 1, "stage2", "stage1", "VSS"),
-    ("nmos", 0.15, 0.13, "mirror", "stage1", "stage1"),
-    ("at", dummy_p.x0),
+    ("at", dummy_p.x0 - 2.2),
     ("nmos", 0.5, 2, "VSS", "VSS", "VSS"),
     ("nmos", 0.5, 2, "VSS", "mirror", "mirror"),
     ("nmos", 0.5, 2, "VSS", "mirror", "stage1"),
+    ("nmos", 0.3, 0.6, "stage2", "stage1", "VSS"),
+    ("nmos", 0.15, 0.13, "mirror", "stage1", "stage1"),
     ("nmos", 0.5, 2, "stage1", "mirror", "VSS"),
     ("nmos", 0.5, 2, "mirror", "mirror", "VSS"),
     ("nmos", 0.5, 2, "VSS", "VSS", "VSS"),
@@ -466,27 +464,43 @@ n_items = [
 ]
 row(n_items, P_START - 1.0, ROW_N, 1.0, rail_vss, middle, 1, supply_side_n)
 
-# switches: reset, steering and swap stacks, the c1 side mirrored on the c2 side
+# switches: reset, steering and swap stacks, the c1 side mirrored on the c2 side, then the Vref replica
 s_items = [
     ("ptap",),
     ("stack", "nmos", 0.5, 0.13, "VSS", "rs1", "c1", 3),
     ("stack", "nmos", 0.3, 0.13, "ramp", "st1", "c1", 2),
-    ("stack", "nmos", 0.3, 0.13, "c1", "sw_a", "inp", 3),
+    ("stack", "nmos", 0.15, 0.13, "c1", "sw_a", "inp", 3),
     ("stack", "nmos", 0.3, 0.13, "vref", "sw_b", "inp", 3),
     ("ptap",),
     ("stack", "nmos", 0.3, 0.13, "inn", "sw_a", "vref", 3),
-    ("stack", "nmos", 0.3, 0.13, "inn", "sw_b", "c2", 3),
+    ("stack", "nmos", 0.15, 0.13, "inn", "sw_b", "c2", 3),
     ("stack", "nmos", 0.3, 0.13, "c2", "st2", "ramp", 2),
     ("stack", "nmos", 0.5, 0.13, "c2", "rs2", "VSS", 3),
     ("ptap",),
 ]
-row(s_items, round(CENTER - 15.98, 2), ROW_S, 1.6, switch_wires, switch_gates, 1, supply_side_n)
+
+
+def switch_side(net):
+    return 1 if net == "VDD" else -1
+
+
+_, x = row(s_items, round(CENTER - 15.98, 2), ROW_S, 1.6, switch_wires, switch_gates, 1, switch_side)
+
+# off-current sources from VDD into the ramp and Vref, in their own well beside the c2 side
+j_items = [("ntap",)] + [("pmos", 0.15, 2, "VDD", "VDD", "ramp")] * 4 + [("pmos", 0.15, 2, "VDD", "VDD", "vref"), ("ntap",)]
+well_x = x + 0.4
+_, x = row(j_items, well_x + 0.6, ROW_S, 1.6, switch_wires, switch_gates, 1, switch_side)
+box("NWell", well_x, ROW_S - 0.6, x - 1.0, ROW_S + 1.6)
+
+# Vref replica of the on switches' gate area, gates on VDD
+r_items = [("ptap",)] + [("nmos", 0.3, 0.13, "vref", "VDD", "vref")] * 4 + [("ptap",)]
+_, x = row(r_items, x + 0.8, ROW_S, 1.6, switch_wires, switch_gates, 1, switch_side)
+link("VDD", x + 0.4, [rail_vdd, switch_gates])
 print("transistor rows: comparator PMOS and NMOS facing a shared channel, switches")
 
 # comparator inputs rise from the middle channel to the switch tracks
-mp1a, mp2a, mp2b = p_devices[-5:-2]
-link("inp", mp2b.x0 - PAIR_GAP / 2, [middle, switch_wires])
-link("inn", mp2a.x0 - PAIR_GAP / 2, [middle, switch_wires])
+link("inn", mp1b.x0 - PAIR_GAP / 2, [middle, switch_wires])
+link("inp", mp1a.x0 - PAIR_GAP / 2, [middle, switch_wires])
 
 # capacitor lanes: one lane of C1 and of C2 runs on to its track, the other joins it
 through = {}
@@ -522,6 +536,7 @@ switch_wires.touch("VSS", 2.0)
 
 for channel in channels:
     channel.assign()
+print("middle channel tracks:", middle.y)
 
 # risers and via stacks that land on tracks
 for net, x, joined, ends in risers:
