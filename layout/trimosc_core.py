@@ -536,7 +536,7 @@ switch_wires.touch("VSS", 2.0)
 
 for channel in channels:
     channel.assign()
-print("middle channel tracks:", middle.y)
+print(f"comparator channel: {len(set(middle.y.values()))} tracks of {len(middle.y)} nets")
 
 # risers and via stacks that land on tracks
 for net, x, joined, ends in risers:
