@@ -365,3 +365,63 @@ about 0.16 s. The logic's part now starts from its operating point at full suppl
 measures one clock period between falling edges after one rising edge. It passes, and reads 55.9 nA (54.6 nA
 in the joined bench). What made the first cut stop was not isolated. Runs: bench ``power`` at tt before and
 after, and copies of its logic part run alone with ngspice.
+
+Comparator delay on the drawn core
+----------------------------------
+
+The comparator's delay in the whole circuit doubled on the drawn core (463, 475 and 342 ns at tt, slow and fast
+against about 227 ns on the schematic), because stage1, stage2, the buffer and the drive node ran down one long
+wiring channel. A one-copy comparator bench with the extracted capacitances added priced stage1 at about 18 ns a
+femtofarad and stage2 at about 6 ns, with the mirror and the tail nearly free. Three attempts were made.
+
+1. The buffer stage was removed and the starved inverter fed from stage2, with the inn half of the pair driving
+   stage1 to keep the output's sense. The delay fell to 378 ns at tt and 407.5 ns at slow.
+2. Stage2's NMOS and the clamp were drawn between the mirror's inner halves. The delay fell to 343.8 ns at tt,
+   but stage1's wiring only went from 5.77 to 4.62 fF, because it still bridges the 8 um between the rows.
+3. The buffer's 18 nA went to the tail (93 nA), stage2's NMOS shrank to 0.3u/0.6u and the channel's pitch to
+   0.7 um. The delay is 298.4, 339.1 and 177.6 ns at tt, slow and fast, and t_d is 399, 410 and 304 ns against
+   450 ns.
+
+The slow corner still misses 300 ns. Stage1 would need about 2.5 fF, which means drawing the input pair directly
+over its mirror. Runs: bench ``period`` at each corner at 6204505 and e83b92c, and a one-copy comparator deck.
+
+Comparator supply shift after the buffer was removed
+----------------------------------------------------
+
+Without the buffer, stage2 swings to VDD, so its fall to the starved inverter's VSS-referred trip grows with the
+supply, and the comparator bench's delay change from 1.08 to 1.32 V rose from 8.2 to 12.86 ns at fast (the slow
+rising ramp, 107 to 120 ns). Putting the two-diode knee clamp back on stage2 held the starved inverter's PMOS on,
+which drew 180.7 nA at fast and stopped the comparator switching. A stage2 pull-up of 43 nA brought the shift to
+about 7.9 ns but the rising delay at tt to about 351 ns. The shift stays unmet at fast. The whole circuit's line
+row reads 0.070 %/V there, and t_d changes by 2.8 ns over the supply range. Runs: bench ``comp_delay`` at each
+corner at e83b92c and on the two variants.
+
+Drawn comparator faults
+-----------------------
+
+Three layout faults were met while the comparator was redrawn. A clamp whose gate was tied across the mirror's
+drop shorted stage1 to the mirror in LVS, and the clamp is now drawn as mirror, stage1, stage1. One PMOS of the
+current-source well lay more than 20 um from an NWell tie (DRC rule LU.a), and a second ntap was added. The
+stage1 and stage2 tracks met in the channel, and stage2's track now runs below stage1's. Runs: ``signoff run
+signoff/trimosc_core.toml`` before each fix.
+
+Vref replica in the ratio of the currents
+-----------------------------------------
+
+At ff, bcs, 70 C and 1.08 V the ramp node's net leakage was +74.4 pA against 40 pA, because the gate current of
+the on 0.3u swap switches rises from 4.6 to 20.8 pA each between 1.08 and 1.32 V. A replica on Vref in the ratio
+I_thr/I_ramp of 2 would have put Vref's own leakage near 150 to 180 pA at that crossing, against its ±40 pA row.
+The capacitor-side swap switches are now 0.15u wide (1.0 to 4.0 pA each), which halves the ramp node's change
+over the supply. Four gate-only devices on Vref make its change about 1.1 times the ramp node's, the most that
+Vref's row allows, and five off 0.15u/2u PMOS devices from VDD (about 15 pA each at ff and 70 C) centre both
+nodes. The ramp node reads +24.5 pA and Vref +20.8 pA at the crossing. The ramp node's wiring grew from 3.25 to
+6.87 fF, about 0.2% of frequency. Runs: ``signoff sim crossings/trimosc_crossings.toml core_leak --corner
+fast_hot_low`` at 6204505 and e83b92c.
+
+Trim logic growth from the eighth window
+----------------------------------------
+
+The first cut of the eighth window and the verdict flops took the trim logic from 383 to 572 cells. Taking the
+counts' offsets from the low bits of the count, keeping the probe as a multiplexer and dropping the result
+register brought it to 533. The idle logic then draws 69.5 nA at typical against its 40 nA share, and the power
+row holds at 0.584 uW. Runs: ``make logic-netlist`` and bench ``power`` at tt at 875e23b.
