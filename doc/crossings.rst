@@ -58,12 +58,11 @@ crossings (``ss_low_rc`` and ``ff_high_rc``), where R·C moves against the trans
 Results on the drawn core
 -------------------------
 
-The table below is from ``make crossings`` at commit 2e21dac, with the core simulated as its extracted layout and
-the reference's M2 cascoded. Its two ``span`` runs stopped there, because the configuration did not yet list the
-edge poll of the shortened span bench as a measure that may fail. They were repeated with ``signoff sim
-crossings/trimosc_crossings.toml span --corner C`` once that was added. The run took about 25 minutes of wall time.
+The table below is from ``make crossings`` at commit b20c04e, with the core simulated as its extracted layout,
+the comparator redrawn without its buffer stage and the Vref replica in place. The run took about 45 minutes of
+wall time on a loaded machine, two simulations at a time.
 
-.. list-table:: Every block, from make crossings at 2e21dac, on the drawn core
+.. list-table:: Every block, from make crossings at b20c04e, on the drawn core
    :header-rows: 1
 
    * - Figure
@@ -84,20 +83,20 @@ crossings/trimosc_crossings.toml span --corner C`` once that was added. The run 
      - 26.1 us
    * - Comparator delay (``comp_td``)
      - at most 300 ns
-     - 283 ns
-     - 204 ns
-     - 283 ns
-     - 204 ns
-     - 265 ns
-     - 232 ns
+     - 233 ns
+     - 205 ns
+     - 233 ns
+     - 205 ns
+     - 210 ns
+     - 180 ns
    * - Comparator delay change (``comp_td_shift``)
      - at most 8 ns
-     - 1.79 ns
-     - 8.20 ns
-     - 1.75 ns
-     - 8.23 ns
-     - 0.58 ns
-     - 0.67 ns
+     - 2.23 ns
+     - 12.86 ns
+     - 2.23 ns
+     - 12.83 ns
+     - 5.62 ns
+     - 6.25 ns
    * - Phase delay at 1.32 V (``phase_td``)
      - at most 150 ns
      - 86 ns
@@ -148,41 +147,45 @@ crossings/trimosc_crossings.toml span --corner C`` once that was added. The run 
      - 0.028
    * - Ramp node leakage (``leak_ramp``)
      - within ±40 pA
-     - -1.6 pA
-     - +74.4 pA
-     - -1.7 pA
-     - -3.6 pA
-     - -6.8 pA
-     - -14.2 pA
+     - -0.6 pA
+     - +24.5 pA
+     - -0.6 pA
+     - -15.7 pA
+     - -5.5 pA
+     - -4.8 pA
    * - Vref leakage (``leak_vref``)
      - within ±40 pA
-     - -0.2 pA
-     - +32.1 pA
-     - -0.2 pA
-     - +12.7 pA
-     - -1.1 pA
-     - -2.2 pA
+     - -0.4 pA
+     - +20.8 pA
+     - -0.4 pA
+     - -24.5 pA
+     - -3.0 pA
+     - -7.8 pA
    * - Code 0 (``span_code0``)
      - at most 29.5 kHz
-     - 
-     - 
-     - 27.48 kHz
-     - 18.41 kHz
-     - 
-     - 
+     -
+     -
+     - 27.66 kHz
+     - 18.48 kHz
+     -
+     -
    * - Code 127 (``span_code127``)
      - at least 36.0 kHz
-     - 
-     - 
-     - 53.79 kHz
-     - 36.76 kHz
-     - 
-     - 
+     -
+     -
+     - 54.50 kHz
+     - 37.00 kHz
+     -
+     -
 
-Two rows miss. ``leak_ramp`` at ``fast_hot_low`` reads +74.4 pA, for the reason given under Failures below.
-``comp_td_shift`` reads 8.2 ns at ``fast_hot_low`` and ``ff_high_rc``, as at the fast corner, because the
-comparator bench's own supply sweep does not depend on the corner's supply. Code 127 at ``ff_high_rc`` keeps only
-2.1% of margin on the drawn core. Both misses are on the pending list.
+One row misses. ``comp_td_shift`` reads 12.86 ns at ``fast_hot_low`` and 12.83 ns at ``ff_high_rc``, as at the
+fast corner, because the comparator bench sweeps its own supply. It is on the pending list with its attempts.
+The ramp node's leakage at ``fast_hot_low``, which read +74.4 pA in the run at 2e21dac, now reads +24.5 pA, and
+Vref +20.8 pA. Code 127 at ``ff_high_rc`` keeps 2.8% of margin.
+
+The run at 2e21dac, before the comparator's redraw and the replica, gave the same figures for the bias, the phase
+generator and the DAC. Its comparator delay was 283 ns at ``slow_cold`` and its delay change 8.2 ns at
+``fast_hot_low`` and ``ff_high_rc``.
 
 The sections below keep the first run, at commit e7c069b, on the schematic core with estimated wire loads and the
 reference before its cascode. That run took about 21 CPU-minutes and 13 minutes of wall time, and each of its
@@ -434,5 +437,7 @@ deck made from this run's ``core_leak`` deck, which is not kept. Vref moves the 
 it is already part of the fast corner's ``line_sensitivity`` figure, because the line bench sweeps the
 supply at ff and 70 C.
 
-The case is on the pending list as ``crossing_leak_ramp``. The comparator and the phase generator hold
-every row at every crossing, so neither was changed.
+The case was on the pending list as ``crossing_leak_ramp`` until the core was changed. The capacitor-side swap
+switches are now 0.15u wide, which halves the ramp node's change over the supply, gate-only devices on Vref
+follow the same change, and off PMOS sources from VDD centre both nodes. The run at b20c04e above reads +24.5 pA
+on the ramp node and +20.8 pA on Vref at ``fast_hot_low``.

@@ -200,13 +200,15 @@ Every part must be trimmed once in production, because the untrimmed frequency a
 1. Hold start low, release rst_n and run clk_osc from the macro's clk_out.
 2. Apply the tester's 32.768 kHz reference to clk_ref.
 3. Raise start. busy is asserted, and the logic drives its trial codes onto the trim pins.
-4. Wait for busy to fall, about 0.22 s. done or error is then asserted.
+4. Wait for busy to fall, about 0.25 s. done or error is then asserted.
 5. If done, write result to the fuses. If error, the part has failed its trim.
 
 For each of the seven bits from the MSB down, the logic loads the trial code, waits 8 reference cycles for the
 oscillator to settle, and counts rising clk_osc edges over a window of 1024 reference cycles (31.25 ms). A count
 of 1024 means 32.768 kHz, so each count is worth 0.1% of frequency. The bit is kept when the count is at most
-1026. A step takes about 1036 reference cycles, so the search takes about 7252 cycles, or 0.22 s.
+1026. The seven bits end at a code c, and an eighth window counts whichever of c and c + 1 the seventh window did
+not. The logic keeps the code whose count lies nearer to 1024, and c on a tie. A window step takes 1037 to 1039
+reference cycles, so the search takes about 8310 cycles, or 254 ms.
 
 The resolution of the trim is one DAC step, which is finer at the slow corner than at the fast one.
 
@@ -234,14 +236,15 @@ The mean step comes from the frequencies at codes 0 and 127 (``span``, CI run 3)
 model bench's bias and DAC bench (``model``, CI run 3). One count of the trim window (0.1%) is finer than any
 step, so the search resolves every code.
 
-The keep rule sits below half a step above the target, so the found code lies between -0.35% and +0.29% of
-32.768 kHz at typical (-0.26% to +0.29% at slow, -0.48% to +0.29% at fast) before drift and supply change.
+The found code lies within half a DAC step plus one count (0.1%) of 32.768 kHz: about ±0.36% at typical, ±0.33%
+at slow and ±0.44% at fast, before drift and supply change.
 
 error is asserted, and code keeps fuse_code, when any of the following happens:
 
 - a window does not close within 16 reference cycles of its end (clk_osc stopped or the crossing stuck),
 - a count is below 256 (an oscillator slower than a quarter of the target),
-- the search ends at code 0 or code 127 (the oscillator lies outside the DAC's span).
+- the seven bits end at code 0 or code 127, or the eighth window picks code 127 (the oscillator lies outside the
+  DAC's span).
 
 Using the model
 ---------------
@@ -309,9 +312,12 @@ Using the trim logic
 --------------------
 
 ``rtl/trimosc_trim.sv`` is synthesisable SystemVerilog for the kit's standard cells. clk_osc runs free, and the
-window enable reaches its edge counter through a two-flop synchroniser and a clock gate. The count returns to the
-reference domain only after a window-closed toggle has crossed back, so you must declare the two clocks
-asynchronous in your constraints, as ``flow/constraint.sdc`` does. The logic idles with clk_ref stopped.
+window enable reaches its edge counter through a two-flop synchroniser and a clock gate. The count is compared
+in the reference domain only in the cycle after a window-closed toggle has crossed back, and the results load
+verdict flops that the state machine reads, so the count reaches no other reference-clock flop. Hold every
+crossing to one clk_osc period of data path with no hold check, as ``flow/constraint.sdc`` does (OpenSTA's
+``set_max_delay -ignore_clock_latency``, its form of ``-datapath_only``). A start is taken only after start has
+been seen low while the logic idles. The logic idles with clk_ref stopped.
 
 The logic has 383 cells after synthesis and 445 after placement, clock-tree buffers and repair, on 6370 um²
 of cell area. The stock OpenROAD flow routes it with no violation and times it at the slow and fast corners with

@@ -185,4 +185,75 @@ working by hand from the first cut's figures.
 
 Beside these findings, the self-biased reference's loop is shown stable at every corner by ``bias_loop`` (row
 ``bias_loop_gain``, peak loop gain at most 0.8), and its recovery from disturbed states by ``bias_states``
-(rows ``bias_states``, ``bias_states_ramp`` and ``bias_dip``, the last on the pending list).
+(rows ``bias_states``, ``bias_states_ramp`` and ``bias_dip``).
+
+Findings of the review of the built macro
+-----------------------------------------
+
+Once every part of the specification was built, the netlists, the extracted core, the run folders of a
+clean-clone CI run, the trim logic and its synthesised netlist, the model and the documents were read again.
+Each finding below was shown in a netlist, a run folder or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The comparator's delay in the whole circuit doubles on the drawn core (463, 475 and 342 ns at tt, slow
+       and fast), because stage1, stage2, the buffer and the drive node share one long wiring channel, so t_d
+       is 558 to 600 ns against 450 ns.
+     - serious
+     - The buffer stage is removed and the starved inverter is fed from stage2. The tail takes the buffer's
+       current, and stage2's NMOS is drawn between the mirror's inner halves. t_d is now 399 to 410 ns. The
+       slow corner's comparator delay (339 ns against 300 ns) and the fast corner's supply shift (12.9 ns
+       against 8 ns) stay on the pending list, with their attempts in the failures page.
+     - ``period`` (row ``comp_td_core``), ``comp_delay`` (rows ``comp_td`` and ``comp_td_shift``), ``model``
+       (rows ``model_td`` and ``model_td_shift``); drift, line and trim before and after in the README.
+   * - 15
+     - After a short supply dip the start-up leg's sense node and the DAC's kick node were thought to stay
+       charged, so the reference would restart only by leakage.
+     - serious
+     - Real dips showed both nodes following the supply down through XS1 and XMKICKL, so both re-arm as at
+       power-up. The row now uses real dips in place of states set by hand.
+     - ``bias_states`` with six dips from the corner's supply to 0.3, 0.5 and 0.7 V for 2 and 20 us at every
+       corner (row ``bias_dip``).
+   * - 16
+     - At ff, bcs, 70 C and 1.08 V the ramp node's net leakage is +74.4 pA against 40 pA, because the on
+       switches' gate current, which cancels the reset stacks at 1.32 V, falls with the supply.
+     - moderate
+     - Narrower capacitor-side swap switches, gate-only devices on Vref that follow the same supply change,
+       and off PMOS sources from VDD that centre both nodes. A replica in the full ratio of 2 would have put
+       Vref outside its own ±40 pA.
+     - ``make crossings`` (``core_leak`` at fast_hot_low), and the ``leak_ramp`` and ``leak_vref`` rows on the
+       extracted core.
+   * - 17
+     - The edge count was in the input cone of 37 reference-clock flops, with only a clock group over the
+       crossing. A start three cycles into the last close wait began a second search and cleared result. At
+       the corners the search kept the last code under the rule, not the nearest.
+     - serious
+     - Verdict flops load once after the synchronised close toggle, and the state machine reads only them
+       (the count now reaches 9 flops). The crossings are held to one clk_osc period of data path. start is
+       armed only once it has been seen low while idle. An eighth window measures the found code's other
+       neighbour and keeps the nearer one.
+     - ``logic_bench`` (34 cases, with the late start, the eighth window's orders, ties and code 127),
+       ``reset_test``, ``flow``, ``trim`` and ``model_trim``, and ``flow/counter_cone.py`` with its test.
+   * - 18
+     - The model's supply and temperature terms at typical were measured at one end of each range only, the
+       model bench's derived figures had no test, and the jitter bench no longer ran.
+     - moderate
+     - Both ends of each range are measured at every corner, and the model is compared at 1.32 V and 0 C at
+       typical, where no block bench measured. The model warns once outside its measured range. The derived
+       figures and the drift and line picks have known-answer tests. The jitter estimate uses .noise with the
+       comparator's inputs tied and Vref less the ramp current as one difference.
+     - ``model`` (row ``model_unmeasured_tt``), ``tests/test_model_bench.py``, ``tests/test_clockmeas.py``,
+       ``jitter`` (rows ``jitter`` and ``jitter_corners``).
+
+Lesser points of the same review were taken as follows. The power bench now averages from 130 us, and the idle
+logic's current has its own row (``logic_idle_current``, on the pending list). Drift and line print the code that
+each corner used, and the README gives it. ``make mismatch-trim`` was run again on the current design. The
+README and the datasheet name the run behind every figure.

@@ -229,9 +229,12 @@ drawn core.
 
 The tester feeds its 32.768 kHz reference while the trim code is searched from the MSB down. For each bit the
 trial code is loaded, the oscillator settles for 8 reference cycles, and its rising edges are counted over 1024
-reference cycles (31.25 ms, 0.1% a count). The bit is kept when the count is at most 1026. The seven steps take
-about 0.22 s, and the found code goes to the fuses and the trim pins. `rtl/trimosc_trim.sv` carries out the search,
-and `doc/trim_logic.rst` describes it with its testbench. The ``trim`` bench makes the same seven decisions on the
+reference cycles (31.25 ms, 0.1% a count). The bit is kept when the count is at most 1026. The seven bits end at a
+code c, and an eighth window counts whichever of c and c + 1 the seventh window did not, so that the code whose
+count lies nearer to 1024 is kept (c on a tie). The eight windows take about 8310 reference cycles (254 ms), and
+the found code goes to the fuses and the trim pins. It lies within half a DAC step plus 0.1% of 32.768 kHz, about
+±0.36% at typical, ±0.33% at slow and ±0.44% at fast. `rtl/trimosc_trim.sv` carries out the search, and
+`doc/trim_logic.rst` describes it with its testbench. The ``trim`` bench makes the same eight decisions on the
 transistor circuit in one transient. The datasheet, `doc/datasheet.rst`, tells you how to use the macro, the trim
 logic and the model.
 
@@ -268,8 +271,10 @@ is extended.
 | td_a, td_b | delay to the next ramp, td_a + td_b·C_eff/I_ramp |
 
 The model bench (`signoff sim signoff/trimosc.toml model --corner C`) writes the file as `model.params` in its run
-folder. It takes every value from two block benches at the corner and at the far end of the supply and of the
-temperature range (at typical, 1.08 V and 70 C):
+folder. It takes every value from two block benches at the corner and at both ends of the supply range (at the
+corner's temperature) and of the temperature range (at the corner's supply). At typical these are 1.08 and 1.32 V
+and 0 and 70 C, and at slow and fast the corner itself is one end of each range. The model prints one warning when
+it is asked for a supply or temperature beyond its measured points.
 
 - The bias and the DAC with their next stages' loads give the base current, the thirteen sources and the threshold
   current from operating points at 17 codes. Each operating point starts from the node voltages of a settled 150 us
@@ -279,8 +284,10 @@ temperature range (at typical, 1.08 V and 70 C):
   with the threshold and comparator currents of the bias bench. A twin output of the mirror reads the ramp current.
   Each half-period is split at the reset's release and the crossing of Vref into the ramp (Q_th/I_ramp) and t_d.
 
-The bench then runs the model at codes 0, 32, 64, 96 and 127 and at code 64 at both far ends, and the whole circuit
-at the same points, the five codes stepped within one transient. The model's trim bench (`model_trim`) runs the trim
+The bench then runs the model at codes 0, 32, 64, 96 and 127 and at code 64 at the far end of each range, and the
+whole circuit at the same points, the five codes stepped within one transient. At typical it also compares code 64
+at 1.32 V and 0 C, where no block bench measured, so that the supply and temperature shifts must add (row
+`model_unmeasured_tt`, within 0.2%). The model's trim bench (`model_trim`) runs the trim
 logic of `rtl/trimosc_trim.sv` on the model at typical with full 1024-cycle windows of a 32.768 kHz reference,
 then simulates the whole circuit at the code that it finds.
 
@@ -292,7 +299,7 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the seven-step trim search on the transistors at typical (about five and a half minutes on one core), prints each step as the simulation decides it, then the code and frequency |
+| `make run` | runs the eight-window trim search on the transistors at typical (about seven minutes on one core), prints each step as the simulation decides it, then the code and frequency |
 | `make test` | runs the unit tests of the measurement scripts, `make rules`, then `signoff run` on every configuration in `signoff/` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, `build/gds/trimosc_core.gds`, and fails while it is missing |
 | `make crossings` | runs every block bench once at the corner crossings, outside CI (about 21 CPU-minutes), and records its logs in `build/crossings/` |
