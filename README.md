@@ -108,52 +108,60 @@ slow corner keeps 1.4% of margin over its row.
 
 ### Trimmed error under mismatch
 
-`make mismatch-trim` runs the trim search on 16 fixed-seed mismatch samples at typical. Its run at 7cb3021,
-on the schematic core before the reference's cascode, found codes 55 to 58 (sigma 1.0 code) and trimmed errors
-from -0.24% to +0.28% (sigma 0.20%), against ±0.6%. The nominal part found code 57 at +0.10%. It took 79 CPU-minutes
-(28 minutes on three threads).
+`make mismatch-trim` runs the trim search on 16 fixed-seed mismatch samples at typical. Its run at b20c04e, on
+the drawn core with the redrawn comparator and the eight-window search, found codes 57 to 63 (sigma 1.8 codes)
+and trimmed errors from -0.22% to +0.29% (sigma 0.15%), against ±0.6%. The nominal part found code 60 at -0.15%.
+It took 182 CPU-minutes (64 minutes on three threads) on a machine that ran other simulations beside it. The run
+at 7cb3021, on the schematic core before the reference's cascode and with seven windows, had found codes 55 to 58
+and errors from -0.24% to +0.28% (sigma 0.20%).
 
 ### Trim logic layout
 
 The trim logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, or the `flow` bench), which
 repairs and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on
-every delay. clk_ref is timed at 32.768 kHz and clk_osc at 60 kHz, above the fastest oscillator (54.1 kHz at code
-127 at the fast corner). The two clocks are declared asynchronous, because every crossing passes a two-flop
-synchroniser or is read only after a synchronised toggle. The slacks are taken from the finished layout with its
-extracted wiring. The figures below come from `signoff sim signoff/trimosc.toml flow --corner tt --samples 0` on
-the trim logic of commit 31d2e35.
+every delay. clk_ref is timed at 32.768 kHz and clk_osc at 60 kHz, above the fastest oscillator (54.5 kHz at code
+127 at the fast corner). Every crossing between the two clocks is held to one clk_osc period of data path with
+no hold check (`set_max_delay -ignore_clock_latency`, because the installed OpenSTA has no `-datapath_only`). The
+crossings pass a two-flop synchroniser, except the edge count, which is compared only after the synchronised
+close toggle and reaches nine verdict flops and no other clk_ref flop (`flow/counter_cone.py` lists them from the
+synthesised netlist). The slacks are taken from the finished layout with its extracted wiring. The figures below
+come from `signoff sim signoff/trimosc.toml flow --corner tt --samples 0` on the trim logic of commit c7a6307.
 
 | Figure | Limit | slow | fast |
 |---|---|---|---|
-| Worst setup slack | at least 0 ns | 16664.0 ns | 16665.5 ns |
-| Worst hold slack | at least 0 ns | 0.271 ns | 0.123 ns |
+| Worst setup slack | at least 0 ns | 10561.1 ns | 10562.3 ns |
+| Worst hold slack | at least 0 ns | 0.271 ns | 0.114 ns |
 | Detailed-route violations | 0 | 0 | |
-| Cells without fill (from synthesis) | | 445 (383) | |
-| Cell area without fill (from synthesis) | | 6370 um2 (5788 um2) | |
+| Cells without fill (from synthesis) | | 594 (533) | |
+| Cell area without fill (from synthesis) | | 7945 um2 (7241 um2) | |
 
-The setup slack is almost the whole clk_osc period, because the longest path takes about 3 ns. The flow adds 62
-cells to the synthesised netlist: the clock trees, hold buffers and port buffers. Its `make lvs` fails as
+The worst setup path is now rst_n into the reset recovery of the clk_osc flops, which the clock group used to
+cut, and the longest crossing path (edge_count[11] to a verdict flop) takes 2.2 ns of its 16667 ns. The flow adds
+61 cells to the synthesised netlist: the clock trees, hold buffers and port buffers. Its `make lvs` fails as
 installed, so the logic's layout is not compared with its netlist.
 
 ### Power with the trim logic
 
-The power bench simulates the oscillator top and the trim logic in one transient, with the logic on transistors
-as its synthesised netlist of the kit's cells (`spice/trimosc_trim.spice`). The logic is held in reset for the
-first 20 us and then idles, with clk_osc taken from clk_out, clk_ref held low, start low and fuse_code at 64,
-which the logic passes to the trim pins. The bench prints no power unless busy, done and error are low and the
-trim pins read the fuse code. Power is averaged over two periods from 130 us, as in the period bench. The
-figures come from `signoff sim signoff/trimosc.toml power --corner tt --samples 0` and the same command for the
-period bench, at typical.
+The power bench runs two parts in one deck, both on transistors at typical. The first is the oscillator top at
+code 64 from its supply ramp, whose supply power is averaged over one period from 130 us, as in the period bench.
+The second is the trim logic alone, as its synthesised netlist of the kit's cells (`spice/trimosc_trim.spice`),
+started from its operating point with rst_n low, released at 1 us and then idle, with clk_osc driven at the
+period that the first part measured (2 ns edges through 1 kOhm), clk_ref and start held low and fuse_code at 64.
+Its supply current is averaged over one clock period after one rising edge. The bench prints no power unless
+busy, done and error are low and the trim pins read the fuse code. The two parts were one transient before, and
+every one of the logic's cells was then evaluated at every step of the oscillator's ramps. The logic's clock
+pins add about 10 fF to clk_out (0.5 nW), which the first part leaves out.
 
 | Figure | Limit | tt |
 |---|---|---|
-| Power, oscillator and idle trim logic | at most 0.8 uW | 0.570 uW |
-| Share of the trim logic | | 0.066 uW (54.6 nA) |
-| Power of the oscillator alone (period bench) | | 0.504 uW |
+| Power, oscillator and idle trim logic | at most 0.8 uW | 0.587 uW |
+| Power of the oscillator | | 0.500 uW |
+| Idle trim logic (row `logic_idle_current`) | 40 nA | 0.087 uW (72.4 nA) |
 
-The logic draws 54.6 nA, more than the 40 nA of its budget, which was estimated from the Liberty leakage alone.
-The netlist leaves out the 62 cells that the flow adds. The bench takes 1297 CPU-seconds, about 17 times the
-period bench, because every cell's transistors are evaluated at every time step of the oscillator.
+The figures come from `signoff sim signoff/trimosc.toml power --corner tt --samples 0` at b20c04e. The logic
+draws 72.4 nA, more than the 40 nA of its budget, which was estimated from the Liberty leakage of a smaller
+netlist. The eighth window and the verdict flops took it from 383 to 533 cells. The row is on the pending list,
+and the total holds.
 
 ### CPU time
 
@@ -183,7 +191,7 @@ code change. Supply and temperature points each start from their own supply ramp
 
 The core (the two timing capacitors, the Vref filter, the threshold resistor, the switches and the comparator) is
 drawn by `layout/trimosc_core.py` from the PDK's own PCells, and `make layout` writes it to
-`build/gds/trimosc_core.gds`. It measures 177 x 156 um.
+`build/gds/trimosc_core.gds`. It measures 191 x 156 um.
 
 ![Drawn core](doc/layout_core.png)
 
@@ -191,9 +199,11 @@ The capacitors are 1 pF cap_cmim units of 25.8 x 25.8 um in one orientation. C1 
 common-centroid square inside a ring of dummy units whose plates are tied to VSS, and the two Vref filter units
 take two corners of that ring. Every unit has the same top-plate stub, and the lanes of C1 and C2 are mirror
 images of each other. The threshold resistor is 48 rppd legs of 0.5 x 153.48 um with a dummy leg at each end,
-placed beside the array. The comparator is drawn as a PMOS row and an NMOS row facing one shared wiring channel,
-with its input pair and its mirror drawn ABBA between dummies, and the switches form one row of series stacks
-whose C1 half mirrors its C2 half.
+placed beside the array. The comparator is drawn as a PMOS row and an NMOS row facing one wiring channel of eight
+tracks at 0.7 um pitch, with its input pair and its mirror drawn ABBA between dummies. Stage2's NMOS and stage1's
+clamp sit between the mirror's inner halves, so stage1 and stage2 stay short, and stage2's pull-up sits beside
+the pair. The switches form one row of series stacks whose C1 half mirrors its C2 half, with the Vref replica's
+gate-only devices and the off PMOS sources at its C2 end.
 
 Two schematic changes came with the drawing. The resistor string went from 16 legs of 461 um to 48 legs of
 153.48 um, which changes its resistance by -0.002% at 27 C and by less than 0.008% over 0 to 70 C (a direct
@@ -209,21 +219,21 @@ drawn core.
 
 ## Known limitations
 
-- The delay from the ramp crossing Vref to the next ramp's start is 558 ns at typical and 600 ns at slow in the
-  model's core bench, over its 450 ns budget, because of the comparator on the drawn core. The model carries it.
-- The power bench takes about 14 CPU-minutes at typical, because the trim logic's 383 cells run on transistors
-  through the oscillator's whole start-up. Its time-out is raised to 60 minutes.
-- The comparator is slower on the drawn core (463 ns at typical against 227 ns on the schematic), over its 300 ns
-  share of t_d, and its supply shift at fast in the comparator bench is 8.2 ns against 8 ns. The line row holds.
-- At the crossing of ff, bcs R and C and 70 C with a 1.08 V supply, the ramp node's net leakage misses its 40 pA
-  budget (see the page Corner crossings).
-- A short supply dip that leaves the start-up sense node or the DAC kick node charged is not recovered within
-  100 us at tt and slow (the `bias_dip` row).
-- The jitter estimate no longer runs, because its DC sweep of the comparator's trip fails to converge.
+- The comparator's delay in the whole circuit is 339 ns at slow on the drawn core, over its 300 ns share of t_d,
+  because stage1 still carries 4.6 fF of wiring between the comparator's two rows. t_d itself (410 ns at slow)
+  is within its 450 ns budget.
+- The comparator bench's delay change from 1.08 to 1.32 V is 12.9 ns at fast against its 8 ns share, because
+  stage2 now swings to VDD. The whole circuit's line sensitivity at fast is 0.07%/V.
+- The idle trim logic draws 72 nA against its 40 nA share of the power budget. The power row holds.
+- A reference knocked off with the supply up and the start-up sense node already charged restarts only by
+  leakage. No supply dip reaches that state (the `bias_dip` row times six real dips), and the power-down mode
+  will need its own hold of that node.
 - The DAC bench sweeps its codes with one DC operating point each, on a fixed bias fixture at ramp_in and
   i_dacref. The whole-circuit benches take every current from transients instead.
 - The phase generator bench's operating point converges only through ngspice's transient fallback. Its input is
   held low for the first microsecond, which settles the Schmitt trigger before the first measured edge.
+- KLU makes the whole-circuit transients faster but the comparator bench's ten-copy deck slower, so only the
+  whole-circuit benches use it, and the jitter bench uses Sparse, because KLU gives no noise.
 
 ## Trim procedure
 
