@@ -59,9 +59,13 @@ let offset_raw_mv = 1000*(va-vb)/2
 let offset_residual_mv = 1000*(va+vb)/2
 
 * take the comparator's delay from C1 crossing Vref to its rising edge
-meas tran tcross when trip_a=0 rise=1 td=$&tfrom
-meas tran tdecide when v(xdut.comp_out)=$&vh rise=1 td=$&tcross
-let comp_td_ns = 1e9*(tdecide - tcross)
+* The crossing is extrapolated along the ramp's last microsecond, because a part whose offset
+* exceeds the delay's overdrive decides before C1 reaches Vref, and C1 then never crosses it.
+meas tran tdecide when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
+let tback = tdecide - 1u
+meas tran trip_back find trip_a at=$&tback
+let ramp_slope = (va - trip_back)/1u
+let comp_td_ns = 1e9*va/ramp_slope
 
 * take the largest Vref kick within 2 us of the comparator's rising edge
 meas tran te when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
