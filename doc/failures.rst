@@ -425,3 +425,14 @@ The first cut of the eighth window and the verdict flops took the trim logic fro
 counts' offsets from the low bits of the count, keeping the probe as a multiplexer and dropping the result
 register brought it to 533. The idle logic then draws 69.5 nA at typical against its 40 nA share, and the power
 row holds at 0.584 uW. Runs: ``make logic-netlist`` and bench ``power`` at tt at 875e23b.
+
+Comparator delay with no crossing
+---------------------------------
+
+The period bench took the comparator's delay from C1 crossing Vref to the comparator's edge. With the faster
+comparator, 5 of the 16 mismatch samples at typical decide before C1 reaches Vref, because their offset (as low as
+-3.9 mV at the decision) exceeds the overdrive that the delay gives, so C1 is reset without ever crossing Vref.
+The measurement found nothing, and the sign-off took no figure from those runs, so the spread and offset rows
+were not measured in CI run 4. The crossing is now extrapolated along the ramp's last microsecond before the
+decision, which gives a delay for every sample. Runs: CI run 4 at 2a22661, and ``signoff sim
+signoff/trimosc.toml period --corner tt --samples 16`` at 5fa3fde.

@@ -24,11 +24,11 @@ current, and a binary search on a tester's 32.768 kHz reference finds the code t
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration, made by `.ci/run` on a clean clone at
-commit 7e42063 (CI run 3, on two cores with `taskset -c 0,1`). Runs 1 and 2 at c8f853b and 2e21dac gave the same
-figures for the benches that they shared. `signoff/trimosc.toml` ended SIGNOFF OPEN: every row that failed is on
-the pending list (four block rows of the delay budget and the supply-dip recovery), and all four planted faults
-were caught. `signoff/trimosc_core.toml` ended SIGNOFF PASS. Nothing here is signed off yet. Corners are typical (tt, 1.2 V,
-27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C).
+commit 2a22661 (CI run 4, on eight cores). `signoff/trimosc.toml` ended SIGNOFF OPEN: the three rows that failed
+(the comparator's delay at slow and its supply shift at fast, and the idle logic's current) are on the pending
+list, and all four planted faults were caught. `signoff/trimosc_core.toml` ended SIGNOFF PASS. Nothing here is
+signed off yet. Corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and
+fast (ff, bcs, 1.32 V, 70 C).
 
 The core (C1, C2, the Vref filter, the threshold resistor, the switches and the comparator) is simulated as its
 extracted layout, with capacitance only. The bias, the DAC and the phase generator are still schematics with
@@ -36,75 +36,96 @@ estimated wire loads between the blocks.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency after the trim search on transistors | within ±0.6% | +0.05% (code 62) | -0.04% (code 100) | -0.12% (code 26) |
-| Frequency at code 64, untrimmed | | 33.12 kHz | 27.65 kHz | 40.77 kHz |
-| Frequency at code 0 | at most 29.5 kHz | 22.23 kHz | 18.60 kHz | 27.22 kHz |
-| Frequency at code 127 | at least 36.0 kHz | 43.85 kHz | 36.52 kHz | 54.13 kHz |
-| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.22% | -0.40% | -0.09% |
-| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.14%/V | 0.59%/V | 0.23%/V |
-| Power, trim logic idle on transistors | at most 0.8 uW | 0.573 uW | | |
-| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 85.6 us | 109.6 us | 68.3 us |
+| Frequency after the trim search on transistors | within ±0.6% | -0.15% (code 60) | +0.11% (code 98) | +0.35% (code 26) |
+| Frequency at code 64, untrimmed | | 33.41 kHz | 27.89 kHz | 41.01 kHz |
+| Frequency at code 0 | at most 29.5 kHz | 22.36 kHz | 18.71 kHz | 27.33 kHz |
+| Frequency at code 127 | at least 36.0 kHz | 44.35 kHz | 36.93 kHz | 54.56 kHz |
+| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.45% (code 60) | -0.57% (code 98) | +0.10% (code 26) |
+| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.11%/V (code 60) | 0.62%/V (code 98) | 0.07%/V (code 26) |
+| Power, trim logic idle on transistors | at most 0.8 uW | 0.587 uW | | |
+| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 106.4 us | 109.4 us | 84.5 us |
 | Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 42.6 us | 29.8 us | 18.8 us |
-| Code 0 and code 127, 16 mismatch samples | as above | 21.83 to 22.68 kHz and 43.01 to 44.71 kHz | | |
-| Untrimmed spread, 16 mismatch samples | stretch | 0.89% sigma/mean | | |
-| Comparator offset, raw and after chopping, 16 samples | stretch | 4.68 mV and 0.49 mV sigma | | |
-| Period jitter, estimate from .noise | stretch | not measured (pending) | | |
-| Model against transistors, codes 0, 64 and 127 | 0.3% tt, 1% corners | 0.029% | 0.017% | 0.038% |
-| Frequency at the code that the trim logic finds on the model | within ±0.6% | +0.043% (code 62) | | |
+| Code 0 and code 127, 16 mismatch samples | as above | 21.94 to 22.85 kHz and 43.34 to 45.29 kHz | | |
+| Untrimmed spread, 16 mismatch samples | stretch | 0.89% sigma/mean (see below) | | |
+| Comparator offset, raw and after chopping, 16 samples | stretch | 5.53 mV and 0.36 mV sigma (see below) | | |
+| Period jitter, estimate from .noise | stretch | 26.5 ns rms | 32.2 ns rms | 29.1 ns rms |
+| Model against transistors, codes 0, 64 and 127 | 0.3% tt, 1% corners | 0.021% | 0.021% | 0.053% |
+| Frequency at the code that the trim logic finds on the model | within ±0.6% | -0.15% (code 60) | | |
 | Trim logic bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | |
-| Trim logic worst setup and hold slack, slow and fast, route violations | at least 0 ns, 0 | 16664 ns, 0.123 ns, 0 | | |
+| Trim logic worst setup and hold slack, slow and fast, route violations | at least 0 ns, 0 | 10561 ns, 0.114 ns, 0 | | |
+
+In CI run 4 the period bench gave no figures for 5 of its 16 mismatch samples, so the three stretch rows on them
+were not measured. Those samples decide before C1 reaches Vref, because their offset exceeds the comparator's
+overdrive, and the bench's delay measurement waited for a crossing that never came. The delay is now taken from
+the crossing extrapolated along the ramp's last microsecond. The spread and offsets above come from `signoff sim
+signoff/trimosc.toml period --corner tt --samples 16` at 5fa3fde, which also gives 297.3 ns for the comparator's delay
+at typical against 298.4 ns by the old measurement. CI was not run again after that change.
+
+Drift and line run at a code that they estimate from a run at code 64 and the DAC's linear law, given in
+brackets. At every corner it equals the code that the trim search found.
 
 The blocks are also held to their shares of the architecture's budgets in the same run.
 
 | Block row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Comparator delay t_d, comparator bench (schematic) | at most 300 ns | 250 ns | 283 ns | 204 ns |
-| Comparator delay in the whole circuit, drawn core | at most 300 ns | 463 ns (pending) | 475 ns (pending) | 342 ns (pending) |
-| Comparator delay change, 1.08 to 1.32 V | at most 8 ns | 0.4 ns | 1.8 ns | 8.2 ns (pending) |
+| Comparator delay t_d, comparator bench (schematic) | at most 300 ns | 195 ns | 233 ns | 205 ns |
+| Comparator delay in the whole circuit, drawn core | at most 300 ns | 298 ns | 339 ns (pending) | 178 ns |
+| Comparator delay change, 1.08 to 1.32 V | at most 8 ns | 6.0 ns | 2.2 ns | 12.9 ns (pending) |
 | Comparator current | at most 150 nA | 145 nA | | |
+| t_d from the model's core bench, drawn core | at most 450 ns | 399 ns | 410 ns | 304 ns |
+| t_d change over the supply range | at most 15 ns | 4.5 ns | 5.7 ns | 2.8 ns |
 | Phase generator delay to the next ramp at 1.32 V | at most 150 ns | 79 ns | 86 ns | 73 ns |
 | Phase generator delay change, 1.08 to 1.32 V | at most 7 ns | 2.5 ns | 3.7 ns | 2.1 ns |
 | Overlap of any switch pair | 0 ns | 0 ns | 0 ns | 0 ns |
 | Reset hold after the steering switch closes | at least 50 ns | 72 ns | 79 ns | 66 ns |
 | Phase generator current | at most 30 nA | 27.3 nA | | |
-| Net leakage on the ramping capacitor and on Vref, drawn core | within ±40 pA | -8.7 and -1.5 pA | -1.6 and -0.2 pA | -3.7 and 12.7 pA |
-| Vref at the decisions against its mean | within ±0.1% | 0.064% | 0.057% | 0.059% |
+| Idle trim logic current | at most 40 nA | 72.4 nA (pending) | | |
+| Net leakage on the ramping capacitor and on Vref, drawn core | within ±40 pA | -4.4 and -4.6 pA | -0.6 and -0.4 pA | -15.8 and -24.5 pA |
+| Vref at the decisions against its mean | within ±0.1% | 0.040% | 0.029% | 0.043% |
 | Peak loop gain of the reference's core loop | at most 0.8 | 0.474 | 0.481 | 0.445 |
 | Recovery of I_thr and of the ramp current from a disturbed state | at most 100 us | 75.7 and 74.2 us | 75.5 and 74.0 us | 68.8 and 67.8 us |
-| Recovery after a supply dip, arming nodes charged | at most 100 us | over 200 us (pending) | over 200 us (pending) | 77.9 us |
+| Recovery after six supply dips, the slowest | at most 100 us | 65.6 us | 39.1 us | 60.6 us |
+| Model at 1.32 V and 0 C, where no block bench measured | within ±0.2% | +0.018% | | |
 | DAC DNL, 16 mismatch samples, largest and smallest | at most +0.5, at least -1 LSB | +0.375 and -0.407 | | |
-| Ramp start shift, 1.08 to 1.32 V | stretch, 0.3 mV | 0.14 mV | 0.16 mV | 0.12 mV |
+| Ramp start shift, 1.08 to 1.32 V | stretch, 0.3 mV | 0.13 mV | 0.15 mV | 0.12 mV |
 | DAC 63-to-64 step | stretch, 0.5 to 1.5 LSB | 1.00 | 1.00 | 1.02 |
 | DAC DNL | stretch, 0.5 LSB | 0.030 | 0.019 | 0.037 |
+
+The leakage at tt and slow comes from `signoff/trimosc_core.toml` in the same run, and at fast from both.
 
 The loop bench cuts the core loop at the gate of XM2 in a copy of the bias netlist that it types out itself,
 and reads the loop gain with Middlebrook's double injection at the operating point. It starts that operating
 point from the node voltages of a settled 200 us transient and prints nothing unless its I_thr agrees with the
 transient within 1%.
 
-### Drawn core against schematic
+### Before and after the comparator's redraw
 
-The table puts the figures of the whole circuit on the drawn core, from the CI run above, beside the same benches
-on the schematic core (`signoff sim signoff/trimosc.toml BENCH --corner C --samples 0 --schematic` at 2e21dac).
+The comparator was redrawn and the Vref replica added in this change. The table puts the figures of the whole
+circuit on the drawn core from CI run 3 at 7e42063 (before) beside those of CI run 4 (after). Both runs simulate
+the extracted core. Drift, line and trim ran at the codes in brackets, which drift and line estimate from a run
+at code 64 and the DAC's linear law, and which the trim bench finds by its search. The codes that drift and line
+used at tt and slow in CI run 3 were not recorded.
 
-| Figure | Core | tt | slow | fast |
+| Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency at code 64 | drawn | 33.12 kHz | 27.65 kHz | 40.77 kHz |
-| | schematic | 34.32 kHz | 28.57 kHz | 42.23 kHz |
-| Frequency at code 0 | drawn | 22.23 kHz | 18.60 kHz | 27.22 kHz |
-| | schematic | 22.94 kHz | 19.13 kHz | 28.09 kHz |
-| Frequency at code 127 | drawn | 43.85 kHz | 36.52 kHz | 54.13 kHz |
-| | schematic | 45.61 kHz | 37.86 kHz | 56.27 kHz |
-| Drift over 0 to 70 C at the trimmed code | drawn | -0.22% | -0.40% | -0.09% |
-| | schematic | -0.49% | -0.57% | -0.34% |
-| Line sensitivity at the trimmed code | drawn | 0.14%/V | 0.59%/V | 0.23%/V |
-| | schematic | 0.11%/V | 0.49%/V | 0.23%/V |
-| Comparator delay in the whole circuit | drawn | 463 ns | 475 ns | 342 ns |
-| | schematic | 228 ns | 222 ns | 164 ns |
+| Comparator delay in the whole circuit | before | 463 ns | 475 ns | 342 ns |
+| | after | 298 ns | 339 ns | 178 ns |
+| t_d, crossing to the next ramp (model bench) | before | 558 ns | 600 ns | 394 ns |
+| | after | 399 ns | 410 ns | 304 ns |
+| Frequency at code 64 | before | 33.12 kHz | 27.65 kHz | 40.77 kHz |
+| | after | 33.41 kHz | 27.89 kHz | 41.01 kHz |
+| Drift over 0 to 70 C at the trimmed code | before | -0.22% | -0.40% | -0.09% (27) |
+| | after | -0.45% (60) | -0.57% (98) | +0.10% (26) |
+| Line sensitivity at the trimmed code | before | 0.14%/V | 0.59%/V | 0.23%/V (27) |
+| | after | 0.11%/V (60) | 0.62%/V (98) | 0.07%/V (26) |
+| Frequency after the trim search | before | +0.05% (62) | -0.04% (100) | -0.12% (26) |
+| | after | -0.15% (60) | +0.11% (98) | +0.35% (26) |
 
-The drawn core runs 3.5% slower at typical. Part of it is the wiring and plate-edge capacitance on C1 and C2
-(36 fF each), and the rest is the comparator's longer delay. Code 127 at the
-slow corner keeps 1.4% of margin over its row.
+The shorter delay moved every frequency up by 0.6 to 0.9% and gave code 127 at slow 2.6% of margin over its row
+(1.4% before). Drift grew at typical and slow, because the comparator's delay, which falls as the part warms,
+no longer offsets as much of the rppd resistor's temperature coefficient. It stays within ±0.75% at every
+corner. The trim bench's errors moved with the codes that the search lands on, and each lies within half a DAC
+step plus 0.1% of 32.768 kHz. Line sensitivity fell at typical and fast and rose slightly at slow.
 
 ### Trimmed error under mismatch
 
