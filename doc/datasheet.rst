@@ -6,7 +6,7 @@ IHP SG13G2. It needs no crystal. Two matched 2 pF capacitors ramp in turn from a
 threshold of about 0.3 V, set by the same current through an rppd resistor, so the period follows R·C. The
 comparator's inputs are swapped every half-period, so its offset cancels over a period. A 7-bit current DAC trims
 the ramp current, and the trim logic finds the code for the fuses in one binary search against a tester's 32.768
-kHz reference. The macro draws 0.57 uW at 1.2 V with the trim logic idle.
+kHz reference. The macro draws 0.59 uW at 1.2 V with the trim logic idle.
 
 .. image:: layout_core.png
    :width: 45%
@@ -127,29 +127,29 @@ as schematics with estimated wire loads. Each figure names its run.
      - Max
      - Source
    * - Frequency after trim, error from 32.768 kHz
-     - −0.12%
-     - +0.05%
-     - +0.05%
+     - −0.15%
+     - −0.15%
+     - +0.35%
      - extracted, ``trim``
    * - Trim code found (fast, typical, slow)
      - 26
-     - 62
-     - 100
+     - 60
+     - 98
      - extracted, ``trim``
    * - Frequency at code 64, untrimmed
-     - 27.65 kHz
-     - 33.12 kHz
-     - 40.77 kHz
+     - 27.89 kHz
+     - 33.41 kHz
+     - 41.01 kHz
      - extracted, ``period``
    * - Frequency at code 0
-     - 18.60 kHz
-     - 22.23 kHz
-     - 27.22 kHz
+     - 18.71 kHz
+     - 22.36 kHz
+     - 27.33 kHz
      - extracted, ``span``
    * - Frequency at code 127
-     - 36.52 kHz
-     - 43.85 kHz
-     - 54.13 kHz
+     - 36.93 kHz
+     - 44.35 kHz
+     - 54.56 kHz
      - extracted, ``span``
    * - Untrimmed spread at code 64, sigma over mean
      -
@@ -157,39 +157,41 @@ as schematics with estimated wire loads. Each figure names its run.
      -
      - extracted, ``period``, 16 mismatch samples
    * - Drift over 0 to 70 C from the 27 C value
-     - −0.40%
-     - −0.22%
-     - +0.22%
+     - −0.57%
+     - −0.45%
+     - +0.31%
      - extracted, ``drift``
    * - Line sensitivity, 1.08 to 1.32 V
      -
-     - 0.14%/V
-     - 0.59%/V
+     - 0.11%/V
+     - 0.62%/V
      - extracted, ``line``
    * - Supply power, trim logic idle
      -
-     - 0.573 uW
+     - 0.587 uW
      -
      - extracted, ``power``
    * - Start-up from the supply ramp to the first valid edge
-     - 68.3 us
-     - 85.6 us
-     - 109.6 us
+     - 84.5 us
+     - 106.4 us
+     - 109.4 us
      - extracted, ``startup``
    * - Model error against the transistors, codes 0 to 127
      -
-     - 0.029%
-     - 0.038%
+     - 0.025%
+     - 0.053%
      - model and extracted, ``model``
    * - Frequency at the model's trim code
      -
-     - +0.043%
+     - −0.151%
      -
      - model and extracted, ``model_trim``
 
-Every figure in the table comes from CI run 3 at commit 7e42063 (``.ci/run`` on a clean clone, ``signoff run
-signoff/trimosc.toml``), and the bench named beside it. A typical part draws about 478 nA. The drift's min and
-max are the largest signed changes at any corner, at the slow corner's 70 C and 0 C points.
+Every figure in the table comes from CI run 4 at commit 2a22661 (``.ci/run`` on a clean clone, ``signoff run
+signoff/trimosc.toml``), and the bench named beside it, except the spread, which comes from ``signoff sim
+signoff/trimosc.toml period --corner tt --samples 16`` after the period bench's delay measurement was mended. A
+typical part draws about 489 nA. The drift's min and max are the largest signed changes at any corner, at the
+slow corner's 70 C and 0 C points.
 
 Trimming
 --------
@@ -220,20 +222,20 @@ The resolution of the trim is one DAC step, which is finer at the slow corner th
      - Share of 32.768 kHz
      - DAC step over the ramp current for 32.768 kHz
    * - slow
-     - 141 Hz
-     - 0.43%
-     - 0.440%
+     - 143 Hz
+     - 0.44%
+     - 0.445%
    * - typical
-     - 170 Hz
-     - 0.52%
-     - 0.535%
+     - 173 Hz
+     - 0.53%
+     - 0.540%
    * - fast
-     - 212 Hz
+     - 214 Hz
      - 0.65%
-     - 0.667%
+     - 0.670%
 
-The mean step comes from the frequencies at codes 0 and 127 (``span``, CI run 3), and the DAC step from the
-model bench's bias and DAC bench (``model``, CI run 3). One count of the trim window (0.1%) is finer than any
+The mean step comes from the frequencies at codes 0 and 127 (``span``, CI run 4), and the DAC step from the
+model bench's bias and DAC bench (``model``, CI run 4). One count of the trim window (0.1%) is finer than any
 step, so the search resolves every code.
 
 The found code lies within half a DAC step plus one count (0.1%) of 32.768 kHz: about ±0.36% at typical, ±0.33%
@@ -259,9 +261,12 @@ The parameter files are written by the model bench from block simulations at eac
 signoff/trimosc.toml model --corner C`` leaves ``trimosc_model.params`` in its run folder). Copies from a named
 run are kept in ``tests/cases/``. The model is compared with the transistors at codes 0, 32, 64, 96 and 127.
 
-The table gives the model's error, (model − transistors)/transistors, from CI run 3 (``model`` at each corner).
+The table gives the model's error, (model − transistors)/transistors, from CI run 4 (``model`` at each corner).
 The supply end is the far end of the corner's supply range (1.08 V at typical and fast, 1.32 V at slow), and the
 temperature end the far end of its temperature range (70 C at typical and slow, 0 C at fast), both at code 64.
+Every corner's parameters are measured at both ends of each range, so these points were measured by the block
+benches. At typical the model is also compared at 1.32 V and 0 C, which no block bench measured, where its two
+shifts add: it reads +0.018% there.
 
 .. list-table::
    :header-rows: 1
@@ -275,37 +280,37 @@ temperature end the far end of its temperature range (70 C at typical and slow, 
      - Supply end
      - Temperature end
    * - typical
+     - −0.014%
+     - +0.025%
+     - +0.001%
+     - −0.003%
+     - −0.021%
+     - +0.004%
      - −0.001%
-     - +0.022%
-     - +0.002%
-     - −0.005%
-     - −0.029%
-     - +0.005%
-     - +0.000%
    * - slow
-     - −0.011%
-     - +0.021%
      - +0.017%
-     - +0.020%
-     - −0.004%
-     - +0.026%
-     - −0.004%
+     - +0.031%
+     - +0.021%
+     - +0.022%
+     - −0.000%
+     - +0.029%
+     - −0.008%
    * - fast
-     - −0.020%
-     - +0.018%
-     - −0.025%
-     - −0.037%
-     - +0.038%
-     - −0.031%
-     - +0.010%
+     - −0.022%
+     - +0.030%
+     - −0.024%
+     - −0.033%
+     - +0.053%
+     - −0.029%
+     - +0.007%
 
 The limits are 0.3% at typical and 1% at the other corners over codes 0, 64 and 127, and the project holds the
-model within 0.2% at every code at typical. The main parameters at typical are C_eff = 2.066 pF (the drawn 2 pF
+model within 0.2% at every code at typical. The main parameters at typical are C_eff = 2.069 pF (the drawn 2 pF
 with its switches, wiring and comparator input), Vref = 297 mV, I_thr = 79.2 nA, a base ramp current of 42.1 nA at
-code 64 and t_d = 558 ns at code 32.
+code 64 and t_d = 399 ns at code 32.
 
-The model's trim bench (``model_trim``, CI run 3) runs the trim logic on the model at typical with full windows.
-It finds code 62, where the transistors run at +0.043% from 32.768 kHz and the model reads +0.006% from the
+The model's trim bench (``model_trim``, CI run 4) runs the trim logic on the model at typical with full windows.
+It finds code 60, where the transistors run at −0.151% from 32.768 kHz and the model reads +0.004% from the
 transistors.
 
 Using the trim logic
@@ -319,10 +324,10 @@ crossing to one clk_osc period of data path with no hold check, as ``flow/constr
 ``set_max_delay -ignore_clock_latency``, its form of ``-datapath_only``). A start is taken only after start has
 been seen low while the logic idles. The logic idles with clk_ref stopped.
 
-The logic has 383 cells after synthesis and 445 after placement, clock-tree buffers and repair, on 6370 um²
+The logic has 533 cells after synthesis and 594 after placement, clock-tree buffers and repair, on 7945 um²
 of cell area. The stock OpenROAD flow routes it with no violation and times it at the slow and fast corners with
-a 5% derate, clk_ref at 32.768 kHz and clk_osc at 60 kHz (``flow``, CI run 3). Idle, with clk_ref stopped and clk_osc
-running, it draws 55 nA from the supply at typical (``power`` bench, CI run 3).
+a 5% derate, clk_ref at 32.768 kHz and clk_osc at 60 kHz (``flow``, CI run 4). Idle, with clk_ref stopped and clk_osc
+running, it draws 72 nA from the supply at typical (``power`` bench, CI run 4).
 
 .. list-table::
    :header-rows: 1
@@ -330,9 +335,9 @@ running, it draws 55 nA from the supply at typical (``power`` bench, CI run 3).
    * - Figure
      - Value
    * - Worst setup slack, slow and fast
-     - 16664.0 ns
+     - 10561.1 ns
    * - Worst hold slack, slow and fast
-     - 0.123 ns
+     - 0.114 ns
    * - Detailed-route violations
      - 0
 
@@ -354,7 +359,8 @@ Curves
    :width: 48%
 
 The lines are the model, run in Icarus on the parameters that the model bench wrote at each corner, and the
-points are the transistors with the extracted core, all from CI run 3. Frequency against code shows the model's
+points are the transistors with the extracted core, all from CI run 3, before the comparator's redraw. They were
+not drawn again from CI run 4, whose frequencies lie 0.6 to 0.9% higher. Frequency against code shows the model's
 sweep of all 128 codes beside the whole circuit at codes 0, 32, 64, 96 and 127. Frequency against temperature and
 against supply are at each corner's trimmed code, at the corner's supply and temperature respectively, with the
 points of ``drift`` and ``line``. The start-up waveform is ``startup`` at typical and the trimmed code, with the

@@ -186,27 +186,37 @@ and the total holds.
 
 ### CPU time
 
-CI run 3 took 91.7 minutes of wall time on two cores and 176.7 CPU-minutes of user time (`/usr/bin/time` on
-`.ci/run`), against the 150 CPU-minutes allowed (on the pending list). It lands within the 120 minutes that a
-2-core machine allows. The table gives each bench's time in that run, summed over its corners and samples, from
-the time stamps of its run folders. They sum to 10104 s, and the four planted faults took 417 s more.
+CI run 4 took 54.3 minutes of wall time on eight cores and 335.9 CPU-minutes of user time (`/usr/bin/time`
+on `.ci/run`), against 130 CPU-minutes (on the pending list). It was first started on two cores with `taskset -c
+0,1` at 5cdc133, beside `make mismatch-trim` and `make crossings`, and stopped after 65 minutes, when span, trim,
+model_trim and part of drift and line alone had taken 126 CPU-minutes and the rest would have ended after this
+session. The machine ran at about half the speed of CI run 3's: the DAC bench, whose deck and circuit did not
+change, took 716 s against 392 s, and a period run of the old deck at 6204505 took 150 s against about 77 s. The
+table gives each bench's time in CI run 4, summed over its corners and samples, from the time stamps of its run
+folders, with eight simulations at a time. They sum to 19173 s.
 
 | Bench | CPU time | Bench | CPU time |
 |---|---|---|---|
-| span (3 corners, 16 samples) | 2007 s | comp_delay | 409 s |
-| period (3 corners, 16 samples) | 1472 s | dac (3 corners, 16 samples) | 392 s |
-| model (3 corners) | 1067 s | flow | 135 s |
-| startup | 898 s | jitter | 131 s |
-| line | 860 s | model_trim | 97 s |
-| drift | 858 s | logic_bench | 67 s |
-| power (with the trim logic's cells) | 831 s | bias_states | 64 s |
-| trim | 784 s | phase_delay, bias_loop, bias_startup, core_leak, reset_test | 32 s |
+| span (3 corners, 16 samples) | 3960 s | model_trim | 222 s |
+| period (3 corners, 16 samples) | 2689 s | flow | 236 s |
+| model (3 corners) | 2591 s | logic_bench | 177 s |
+| trim | 2127 s | bias_states | 141 s |
+| startup | 1910 s | phase_delay | 43 s |
+| drift | 1638 s | jitter | 22 s |
+| line | 1502 s | bias_loop, bias_startup, core_leak, reset_test | 28 s |
+| comp_delay | 812 s | | |
+| dac (3 corners, 16 samples) | 716 s | | |
+| power (oscillator and idle logic as two parts) | 361 s | | |
 
-Each whole-circuit bench stops once the edges that it measures are in. It measures two periods from 130 us after
-the supply ramp, where the period is within 0.01% of its final value at every corner, and waits 30 us after each
-code change. Supply and temperature points each start from their own supply ramp, because the bias needs about
-100 us to settle after a supply step. The power bench measures one period from 100 us, because the trim logic's
-383 cells make each of its steps about 14 times as costly.
+Each whole-circuit bench stops once the edges that it measures are in. It measures one period from 130 us after
+the supply ramp, where the period is within 0.006% of its final value at typical and slow (a 330 us run at each of
+them, outside the sign-off), and waits 30 us after each code change. Supply and temperature points each start
+from their own supply ramp, because the bias needs about 100 us to settle after a supply step. The whole-circuit
+decks use KLU, which took 0.82 of Sparse's CPU time on the period deck at typical with the same frequency (both
+solvers run back to back on one deck). Scaled by the DAC bench's ratio, the benches of CI run 4 come to about 175
+CPU-minutes on CI run 3's machine, against 168, so measuring one period instead of two and KLU did not pay for
+the eighth trim window, the model's added points and the heavier load of eight simulations at a time. Only the
+power bench became much cheaper (361 s against 831 s on the faster machine).
 
 ## Drawn core
 
@@ -232,11 +242,10 @@ ngspice comparison of both strings at typical, run outside the sign-off). The in
 half-width devices each, which moved the comparator delay at typical from 239.5 ns to 249.8 ns and its supply
 shift from 0.94 ns to 0.38 ns (`signoff sim signoff/trimosc.toml comp_delay --corner tt` before and after).
 
-`signoff run signoff/trimosc_core.toml` in CI run 3 ended in SIGNOFF PASS: no DRC violation, an LVS match of 105
-devices and 12 ports, 1045 fF of extracted wiring, the core's leakage rows on the extracted netlist at all three
-corners (in the block table above), and the planted layout fault (an input-pair finger's gate moved onto the
-other input) caught by LVS. `make rules` in the same run measured no LU.b or wide-metal spacing violation on the
-drawn core.
+`signoff run signoff/trimosc_core.toml` in CI run 4 ended in SIGNOFF PASS: no DRC violation, an LVS match (111
+devices and 12 ports in the run at e83b92c), the core's leakage rows on the extracted netlist at all three corners
+(in the block table above), and the planted layout fault (an input-pair finger's gate moved onto the other input)
+caught by LVS. `make rules` in the same run measured no LU.b or wide-metal spacing violation on the drawn core.
 
 ## Known limitations
 
@@ -330,7 +339,7 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on r
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the eight-window trim search on the transistors at typical (about seven minutes on one core), prints each step as the simulation decides it, then the code and frequency |
+| `make run` | runs the eight-window trim search on the transistors at typical (the trim bench took 2127 CPU-seconds over its three corners in CI run 4), prints each step as the simulation decides it, then the code and frequency |
 | `make test` | runs the unit tests of the measurement scripts, `make rules`, then `signoff run` on every configuration in `signoff/` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, `build/gds/trimosc_core.gds`, and fails while it is missing |
 | `make crossings` | runs every block bench once at the corner crossings, outside CI (about 21 CPU-minutes), and records its logs in `build/crossings/` |
