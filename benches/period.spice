@@ -50,7 +50,8 @@ meas tran ta when v(clk_out)=$&vh rise=1 td=$&tfrom
 meas tran tb when v(clk_out)=$&vh rise=2 td=$&tfrom
 let freq_khz = 1/(tb-ta)/1000
 
-* take each trip voltage less Vref at the comparator's edges
+* take the first rising decision after tfrom, and each trip voltage less Vref at the comparator's edges
+meas tran tdecide when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
 let trip_a = v(xdut.xcore.c1) - v(xdut.vref)
 let trip_b = v(xdut.xcore.c2) - v(xdut.vref)
 meas tran va find trip_a when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
@@ -61,18 +62,16 @@ let offset_residual_mv = 1000*(va+vb)/2
 * take the comparator's delay from C1 crossing Vref to its rising edge
 * The crossing is extrapolated along the ramp's last microsecond, because a part whose offset
 * exceeds the delay's overdrive decides before C1 reaches Vref, and C1 then never crosses it.
-meas tran tdecide when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
 let tback = tdecide - 1u
 meas tran trip_back find trip_a at=$&tback
 let ramp_slope = (va - trip_back)/1u
 let comp_td_ns = 1e9*va/ramp_slope
 
 * take the largest Vref kick within 2 us of the comparator's rising edge
-meas tran te when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
-let te2 = te + 2u
-meas tran vpre find v(xdut.vref) at=$&te
-meas tran vlow min v(xdut.vref) from=$&te to=$&te2
-meas tran vhigh max v(xdut.vref) from=$&te to=$&te2
+let te2 = tdecide + 2u
+meas tran vpre find v(xdut.vref) at=$&tdecide
+meas tran vlow min v(xdut.vref) from=$&tdecide to=$&te2
+meas tran vhigh max v(xdut.vref) from=$&tdecide to=$&te2
 let kick_mv = 1000*(vhigh - vpre)
 if vpre - vlow > vhigh - vpre
   let kick_mv = 1000*(vlow - vpre)
@@ -81,12 +80,11 @@ end
 * take Vref at the decisions of one period against its mean, as a period error
 * Vref still drifts by about 0.1% here while the period has settled, so the two rising
 * decisions are averaged first, which cancels a linear drift.
-meas tran tc2 when v(xdut.comp_out)=$&vh rise=1 td=$&tfrom
 meas tran tc3 when v(xdut.comp_out)=$&vh rise=2 td=$&tfrom
-meas tran vref_mean avg v(xdut.vref) from=$&tc2 to=$&tc3
-meas tran vref_a find v(xdut.vref) at=$&tc2
+meas tran vref_mean avg v(xdut.vref) from=$&tdecide to=$&tc3
+meas tran vref_a find v(xdut.vref) at=$&tdecide
 meas tran vref_a2 find v(xdut.vref) at=$&tc3
-meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=1 td=$&tc2
+meas tran vref_b find v(xdut.vref) when v(xdut.comp_out)=$&vh fall=1 td=$&tdecide
 let vref_trip_error_pct = 100*(((vref_a + vref_a2)/2 + vref_b)/2 - vref_mean)/vref_mean
 
 * average supply power over the same period
