@@ -7,6 +7,10 @@ cowrtc_trimosc line sensitivity at the corner's trimmed code
 .options klu
 .tran 20n 900u 0 50n
 
+* code to hold, where a crossing gives the one that the trim search finds; -1 estimates it
+.param line_code=-1
+vline_code line_code_probe 0 {line_code}
+
 .control
 set num_threads=1
 save v(clk_out) v(xdut.rs1) v(xdut.rs2) v(xdut.xcore.c1) v(xdut.xcore.c2) v(temp_corner)
@@ -18,9 +22,9 @@ set tcorner = "$&tcorner"
 let same_temp = abs(tcorner - 27) lt 0.5
 set same_temp = "$&same_temp"
 
-* stage 0 finds the code that trims this process at 1.2 V and 27 C, and stages 1 to 3
-* run that code at 1.2, 1.08 and 1.32 V at the corner's temperature. Stage 1 goes on in
-* the same run where that temperature is 27 C. A supply step within a run is avoided,
+* stage 0 finds the code that trims this process at 1.2 V and 27 C, unless line_code
+* gives it, and stages 1 to 3 run that code at 1.2, 1.08 and 1.32 V at the corner's
+* temperature. Stage 1 goes on in the same run where that temperature is 27 C. A supply step within a run is avoided,
 * because the bias takes about 100 us to settle after it. Figures that outlive a run
 * are kept with set, because a new run makes a new current plot.
 foreach stage 0 1 2 3
@@ -37,6 +41,9 @@ foreach stage 0 1 2 3
   if $stage = 1
     let code = floor(64 + (32.768/$f0 - 1)*105/0.55 + 0.5)
     let code = max(0, min(127, code))
+    if @vline_code[dc] ge 0
+      let code = @vline_code[dc]
+    end
     set code = "$&code"
   end
   if $stage = 1 & $same_temp = 1

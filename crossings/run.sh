@@ -38,6 +38,7 @@ second_queue() {
     for corner in $crossings; do simulate "$bench" "$corner"; done
   done
   for corner in $passive_crossings; do simulate span "$corner"; done
+  simulate line ff_high_rc
 }
 
 # run both queues, two simulations at a time

@@ -4,6 +4,9 @@ import sys
 
 UNIT_W, UNIT_L = 0.5, 16.0        # lv PMOS unit, one finger
 MIRROR_W, MIRROR_L = 0.15, 80.0   # lv NMOS turnaround
+MIRROR_TOP_W, MIRROR_TOP_L = 4.0, 2.0   # self-cascode top, two fingers
+CASCODE_W, CASCODE_L = 10.0, 0.3  # pull cascode, four fingers
+CASCODE_BIAS_W, CASCODE_BIAS_L = 0.5, 8.0   # its gate diode
 OFFSET_UNITS = 4
 SWITCH_W, SWITCH_L = 0.15, 0.13
 LOGIC_W, LOGIC_L = 0.15, 0.13
@@ -51,13 +54,28 @@ o("* stay saturated.")
 for k in range(6):
     o(unit(f"XMPULL{k}", f"pull_{k}", 1 << k))
 o("")
+o("* pull cascode")
+o("* The pull units and the offset drain into pull_sum, which the cascode holds a fixed")
+o("* drop below VDD, so their Vds stays constant over the supply as the push units' does.")
+o("* Its gate is a long PMOS diode fed by a copy of the pulled current at 1/533 of the")
+o("* cascode's W/L, so the drop is the same at every code, about 0.13 V at slow and 0.27 V")
+o("* at typical. With the gate on ramp_in the DAC bench's operating points did not converge.")
+o(unit("XMOFFSET", "pull_sum", OFFSET_UNITS))
+o(dev("XMPCAS", "mirror_in", "pull_gate", "pull_sum", "VDD", "sg13_lv_pmos", CASCODE_W, CASCODE_L, 4))
+o(dev("XMPCASB", "pull_gate", "pull_gate", "VDD", "VDD", "sg13_lv_pmos", CASCODE_BIAS_W, CASCODE_BIAS_L))
+o(dev("XMPCASN", "pull_gate", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
+o("")
 o("* turnaround mirror")
-o(f"* The offset keeps the mirror diode above 0.07 V at the fast corner with no pull")
-o(f"* unit steered in, and the cancel source pushes the same current back into ramp_in.")
-o(unit("XMOFFSET", "mirror_in", OFFSET_UNITS))
+o("* The offset keeps the mirror diode above 0.07 V at the fast corner with no pull")
+o("* unit steered in, and the cancel source pushes the same current back into ramp_in.")
+o("* Both sides are self-cascodes, a wide top device over the long one with the gates")
+o("* tied, so the output's long device sees the diode's drain voltage while ramp_in")
+o("* follows VDD.")
 o(unit("XMCANCEL", "ramp_in", OFFSET_UNITS))
-o(dev("XMMIRD", "mirror_in", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
-o(dev("XMMIRO", "ramp_in", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
+o(dev("XMMIRDC", "mirror_in", "mirror_in", "mirror_d", "VSS", "sg13_lv_nmos", MIRROR_TOP_W, MIRROR_TOP_L, 2))
+o(dev("XMMIRD", "mirror_d", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
+o(dev("XMMIROC", "ramp_in", "mirror_in", "mirror_o", "VSS", "sg13_lv_nmos", MIRROR_TOP_W, MIRROR_TOP_L, 2))
+o(dev("XMMIRO", "mirror_o", "mirror_in", "VSS", "VSS", "sg13_lv_nmos", MIRROR_W, MIRROR_L))
 o("")
 o("* start-up of the bias line")
 o("* The gate area of the units holds i_dacref near VDD after the supply rises, and the")
@@ -71,10 +89,10 @@ o(unit("XMKICKL", "kick", 1))
 o("")
 o("* steering switches")
 o("* Every unit goes to its output through two series switches and to VSS through two")
-o("* parallel ones. An off switch then has its gate at VDD and both ends at least 0.35 V")
-o("* below it, so it neither leaks nor tunnels against the pA currents of the units. The")
-o("* switch at the output is the one gated by the sign, so the gate tunnelling seen by")
-o("* ramp_in and mirror_in changes only at the 63-to-64 step.")
+o("* parallel ones. An off switch then has its gate at VDD, at least 0.1 V above both its")
+o("* ends, which holds its leakage to a few pA at the fast corner. The switch at the output")
+o("* is the one gated by the sign, so the gate tunnelling seen by ramp_in and pull_sum")
+o("* changes only at the 63-to-64 step.")
 for k in range(6):
     o(pswitch(f"XSPUSH{k}A", "ramp_in", "trim6", f"push_mid_{k}"))
     o(pswitch(f"XSPUSH{k}B", f"push_mid_{k}", f"trim{k}", f"push_{k}"))
@@ -83,7 +101,7 @@ for k in range(6):
 o(pswitch("XSPUSHXA", "ramp_in", "trim6", "push_extra"))
 o(pswitch("XSPUSHXB", "VSS", "trim6_n", "push_extra"))
 for k in range(6):
-    o(pswitch(f"XSPULL{k}A", "mirror_in", "trim6_n", f"pull_mid_{k}"))
+    o(pswitch(f"XSPULL{k}A", "pull_sum", "trim6_n", f"pull_mid_{k}"))
     o(pswitch(f"XSPULL{k}B", f"pull_mid_{k}", f"trim{k}_n", f"pull_{k}"))
     o(pswitch(f"XSPULL{k}C", "VSS", "trim6", f"pull_{k}"))
     o(pswitch(f"XSPULL{k}D", "VSS", f"trim{k}", f"pull_{k}"))

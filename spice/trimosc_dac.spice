@@ -28,13 +28,28 @@ XMPULL3 pull_3 i_dacref VDD VDD sg13_lv_pmos w=4u l=16u ng=8 as=1.36p ad=1.36p p
 XMPULL4 pull_4 i_dacref VDD VDD sg13_lv_pmos w=8u l=16u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
 XMPULL5 pull_5 i_dacref VDD VDD sg13_lv_pmos w=16u l=16u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
 
+* pull cascode
+* The pull units and the offset drain into pull_sum, which the cascode holds a fixed
+* drop below VDD, so their Vds stays constant over the supply as the push units' does.
+* Its gate is a long PMOS diode fed by a copy of the pulled current at 1/533 of the
+* cascode's W/L, so the drop is the same at every code, about 0.13 V at slow and 0.27 V
+* at typical. With the gate on ramp_in the DAC bench's operating points did not converge.
+XMOFFSET pull_sum i_dacref VDD VDD sg13_lv_pmos w=2u l=16u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+XMPCAS mirror_in pull_gate pull_sum VDD sg13_lv_pmos w=10u l=0.3u ng=4 as=3.4p ad=3.4p ps=22.72u pd=22.72u
+XMPCASB pull_gate pull_gate VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPCASN pull_gate mirror_in VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * turnaround mirror
 * The offset keeps the mirror diode above 0.07 V at the fast corner with no pull
 * unit steered in, and the cancel source pushes the same current back into ramp_in.
-XMOFFSET mirror_in i_dacref VDD VDD sg13_lv_pmos w=2u l=16u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+* Both sides are self-cascodes, a wide top device over the long one with the gates
+* tied, so the output's long device sees the diode's drain voltage while ramp_in
+* follows VDD.
 XMCANCEL ramp_in i_dacref VDD VDD sg13_lv_pmos w=2u l=16u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
-XMMIRD mirror_in mirror_in VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMMIRO ramp_in mirror_in VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMIRDC mirror_in mirror_in mirror_d VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMMIRD mirror_d mirror_in VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMIROC ramp_in mirror_in mirror_o VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMMIRO mirror_o mirror_in VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * start-up of the bias line
 * The gate area of the units holds i_dacref near VDD after the supply rises, and the
@@ -48,10 +63,10 @@ XMKICKL kick i_dacref VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p p
 
 * steering switches
 * Every unit goes to its output through two series switches and to VSS through two
-* parallel ones. An off switch then has its gate at VDD and both ends at least 0.35 V
-* below it, so it neither leaks nor tunnels against the pA currents of the units. The
-* switch at the output is the one gated by the sign, so the gate tunnelling seen by
-* ramp_in and mirror_in changes only at the 63-to-64 step.
+* parallel ones. An off switch then has its gate at VDD, at least 0.1 V above both its
+* ends, which holds its leakage to a few pA at the fast corner. The switch at the output
+* is the one gated by the sign, so the gate tunnelling seen by ramp_in and pull_sum
+* changes only at the 63-to-64 step.
 XSPUSH0A ramp_in trim6 push_mid_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPUSH0B push_mid_0 trim0 push_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPUSH0C VSS trim6_n push_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -78,27 +93,27 @@ XSPUSH5C VSS trim6_n push_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0
 XSPUSH5D VSS trim5_n push_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPUSHXA ramp_in trim6 push_extra VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPUSHXB VSS trim6_n push_extra VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPULL0A mirror_in trim6_n pull_mid_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPULL0A pull_sum trim6_n pull_mid_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL0B pull_mid_0 trim0_n pull_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL0C VSS trim6 pull_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL0D VSS trim0 pull_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPULL1A mirror_in trim6_n pull_mid_1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPULL1A pull_sum trim6_n pull_mid_1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL1B pull_mid_1 trim1_n pull_1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL1C VSS trim6 pull_1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL1D VSS trim1 pull_1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPULL2A mirror_in trim6_n pull_mid_2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPULL2A pull_sum trim6_n pull_mid_2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL2B pull_mid_2 trim2_n pull_2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL2C VSS trim6 pull_2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL2D VSS trim2 pull_2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPULL3A mirror_in trim6_n pull_mid_3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPULL3A pull_sum trim6_n pull_mid_3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL3B pull_mid_3 trim3_n pull_3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL3C VSS trim6 pull_3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL3D VSS trim3 pull_3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPULL4A mirror_in trim6_n pull_mid_4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPULL4A pull_sum trim6_n pull_mid_4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL4B pull_mid_4 trim4_n pull_4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL4C VSS trim6 pull_4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL4D VSS trim4 pull_4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPULL5A mirror_in trim6_n pull_mid_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPULL5A pull_sum trim6_n pull_mid_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL5B pull_mid_5 trim5_n pull_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL5C VSS trim6 pull_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPULL5D VSS trim5 pull_5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
