@@ -49,7 +49,10 @@ limits, and the logs go to ``build/crossings/``.
      - 27 C
 
 Every block bench runs at all six crossings, and the whole-circuit ``span`` bench runs at the two passive
-crossings (``ss_low_rc`` and ``ff_high_rc``), where R·C moves against the transistors. Note that
+crossings (``ss_low_rc`` and ``ff_high_rc``), where R·C moves against the transistors. The ``line`` bench
+runs at ``ff_high_rc`` at code 100, which the trim search finds there (``signoff sim
+crossings/trimosc_crossings.toml trim --corner ff_high_rc``), because slow passives bring the fast transistors
+to a code on the DAC's pull side, which no sign-off corner reaches. Note that
 ``comp_delay`` sweeps 1.08, 1.2 and 1.32 V itself, and ``phase_delay`` runs its delay copies at 1.08 and
 1.32 V, so the corner's supply changes neither bench's rows. Their figures at ``fast_hot_low`` and
 ``ff_high_rc`` differ only through the kit's R and C.
@@ -60,9 +63,11 @@ Results on the drawn core
 
 The table below is from ``make crossings`` at commit b20c04e, with the core simulated as its extracted layout,
 the comparator redrawn without its buffer stage and the Vref replica in place. The run took about 45 minutes of
-wall time on a loaded machine, two simulations at a time.
+wall time on a loaded machine, two simulations at a time. The DAC, span and line rows come from ``signoff sim
+crossings/trimosc_crossings.toml dac span --corner`` with all six crossings and ``line --corner ff_high_rc`` at
+9788a9a, after the DAC's pull path was cascoded. The other benches do not simulate the DAC.
 
-.. list-table:: Every block, from make crossings at b20c04e, on the drawn core
+.. list-table:: Every block, from make crossings at b20c04e and the DAC, span and line rows at 9788a9a
    :header-rows: 1
 
    * - Figure
@@ -132,19 +137,19 @@ wall time on a loaded machine, two simulations at a time.
    * - DAC 63-to-64 step
      - stretch, 0.5 to 1.5 LSB
      - 1.00
-     - 1.02
+     - 0.99
      - 1.00
-     - 1.02
-     - 1.00
+     - 0.95
+     - 0.98
      - 1.00
    * - DAC DNL
      - stretch, 0.5 LSB
-     - 0.019
-     - 0.022
-     - 0.019
-     - 0.037
-     - 0.030
-     - 0.028
+     - 0.004
+     - 0.069
+     - 0.004
+     - 0.113
+     - 0.024
+     - 0.010
    * - Ramp node leakage (``leak_ramp``)
      - within ±40 pA
      - -0.6 pA
@@ -165,7 +170,7 @@ wall time on a loaded machine, two simulations at a time.
      - at most 29.5 kHz
      -
      -
-     - 27.66 kHz
+     - 27.63 kHz
      - 18.48 kHz
      -
      -
@@ -173,15 +178,28 @@ wall time on a loaded machine, two simulations at a time.
      - at least 36.0 kHz
      -
      -
-     - 54.50 kHz
-     - 37.00 kHz
+     - 54.27 kHz
+     - 36.58 kHz
+     -
+     -
+   * - Line sensitivity at the trimmed code (``line_sensitivity``)
+     - at most 1%/V
+     -
+     -
+     -
+     - 0.54%/V
      -
      -
 
 One row misses. ``comp_td_shift`` reads 12.86 ns at ``fast_hot_low`` and 12.83 ns at ``ff_high_rc``, as at the
 fast corner, because the comparator bench sweeps its own supply. It is on the pending list with its attempts.
 The ramp node's leakage at ``fast_hot_low``, which read +74.4 pA in the run at 2e21dac, now reads +24.5 pA, and
-Vref +20.8 pA. Code 127 at ``ff_high_rc`` keeps 2.8% of margin.
+Vref +20.8 pA. Code 127 at ``ff_high_rc`` keeps 1.6% of margin.
+
+The line row at ``ff_high_rc`` read 1.22%/V at code 98, the code that the search found there, before the DAC's pull
+units and turnaround mirror were cascoded (``line`` and ``trim`` at that crossing on 2d607fb). The cascode moved
+the pull side's current, so the search now finds code 100. The DAC's largest DNL at ``ff_high_rc`` grew from 0.037
+to 0.113 LSB and code 127 there fell from 37.00 to 36.58 kHz.
 
 The run at 2e21dac, before the comparator's redraw and the replica, gave the same figures for the bias, the phase
 generator and the DAC. Its comparator delay was 283 ns at ``slow_cold`` and its delay change 8.2 ns at

@@ -127,77 +127,76 @@ as schematics with estimated wire loads. Each figure names its run.
      - Max
      - Source
    * - Frequency after trim, error from 32.768 kHz
-     - −0.15%
-     - −0.15%
-     - +0.35%
+     - +0.17%
+     - +0.27%
+     - +0.33%
      - extracted, ``trim``
    * - Trim code found (fast, typical, slow)
      - 26
-     - 60
-     - 98
+     - 61
+     - 99
      - extracted, ``trim``
    * - Frequency at code 64, untrimmed
-     - 27.89 kHz
-     - 33.41 kHz
-     - 41.01 kHz
+     - 27.86 kHz
+     - 33.37 kHz
+     - 40.98 kHz
      - extracted, ``period``
    * - Frequency at code 0
-     - 18.71 kHz
-     - 22.36 kHz
+     - 18.68 kHz
+     - 22.32 kHz
      - 27.33 kHz
      - extracted, ``span``
    * - Frequency at code 127
-     - 36.93 kHz
-     - 44.35 kHz
-     - 54.56 kHz
+     - 36.74 kHz
+     - 44.03 kHz
+     - 53.98 kHz
      - extracted, ``span``
    * - Untrimmed spread at code 64, sigma over mean
      -
-     - 0.89%
+     - 0.84%
      -
      - extracted, ``period``, 16 mismatch samples
    * - Drift over 0 to 70 C from the 27 C value
-     - −0.57%
-     - −0.45%
-     - +0.31%
+     - −0.55%
+     - −0.40%
+     - +0.30%
      - extracted, ``drift``
    * - Line sensitivity, 1.08 to 1.32 V
      -
-     - 0.11%/V
-     - 0.62%/V
+     - 0.03%/V
+     - 0.18%/V
      - extracted, ``line``
    * - Supply power, trim logic idle
      -
-     - 0.587 uW
+     - 0.585 uW
      -
      - extracted, ``power``
    * - Start-up from the supply ramp to the first valid edge
-     - 84.5 us
-     - 106.4 us
-     - 109.4 us
+     - 84.3 us
+     - 106.2 us
+     - 110.5 us
      - extracted, ``startup``
    * - Model error against the transistors, codes 0 to 127
      -
-     - 0.025%
-     - 0.053%
+     - 0.050%
+     - 0.293%
      - model and extracted, ``model``
    * - Frequency at the model's trim code
      -
-     - −0.151%
+     - +0.262%
      -
      - model and extracted, ``model_trim``
 
-Every figure in the table comes from CI run 4 at commit 2a22661 (``.ci/run`` on a clean clone, ``signoff run
-signoff/trimosc.toml``), and the bench named beside it, except the spread, which comes from ``signoff sim
-signoff/trimosc.toml period --corner tt --samples 16`` after the period bench's delay measurement was mended. A
-typical part draws about 489 nA. The drift's min and max are the largest signed changes at any corner, at the
-slow corner's 70 C and 0 C points.
+Every figure in the table comes from ``signoff run signoff/trimosc.toml -j 6`` at commit 9788a9a, outside CI,
+and the bench named beside it. A typical part draws about 488 nA. The drift's min and max are the largest signed
+changes at any corner, at the slow corner's 70 C and 0 C points. At the crossing of ff transistors with wcs
+passives at 70 C, where the search finds code 100, the line sensitivity is 0.54%/V (the page Corner crossings).
 
 Trimming
 --------
 
 Every part must be trimmed once in production, because the untrimmed frequency at code 64 ranges from about
-27.7 kHz at the slow corner to 40.8 kHz at the fast one, with a further 0.9% (one sigma) from mismatch.
+27.9 kHz at the slow corner to 41.0 kHz at the fast one, with a further 0.8% (one sigma) from mismatch.
 
 1. Hold start low, release rst_n and run clk_osc from the macro's clk_out.
 2. Apply the tester's 32.768 kHz reference to clk_ref.
@@ -222,24 +221,24 @@ The resolution of the trim is one DAC step, which is finer at the slow corner th
      - Share of 32.768 kHz
      - DAC step over the ramp current for 32.768 kHz
    * - slow
-     - 143 Hz
-     - 0.44%
-     - 0.445%
+     - 142 Hz
+     - 0.43%
+     - 0.442%
    * - typical
-     - 173 Hz
-     - 0.53%
-     - 0.540%
+     - 171 Hz
+     - 0.52%
+     - 0.533%
    * - fast
-     - 214 Hz
-     - 0.65%
-     - 0.670%
+     - 210 Hz
+     - 0.64%
+     - 0.656%
 
-The mean step comes from the frequencies at codes 0 and 127 (``span``, CI run 4), and the DAC step from the
-model bench's bias and DAC bench (``model``, CI run 4). One count of the trim window (0.1%) is finer than any
+The mean step comes from the frequencies at codes 0 and 127 (``span``), and the DAC step from the model bench's
+bias and DAC bench (``model``), both in the named run at 9788a9a. One count of the trim window (0.1%) is finer than any
 step, so the search resolves every code.
 
-The found code lies within half a DAC step plus one count (0.1%) of 32.768 kHz: about ±0.36% at typical, ±0.33%
-at slow and ±0.44% at fast, before drift and supply change.
+The found code lies within half a DAC step plus one count (0.1%) of 32.768 kHz: about ±0.37% at typical, ±0.32%
+at slow and ±0.43% at fast, before drift and supply change.
 
 error is asserted, and code keeps fuse_code, when any of the following happens:
 
@@ -261,12 +260,13 @@ The parameter files are written by the model bench from block simulations at eac
 signoff/trimosc.toml model --corner C`` leaves ``trimosc_model.params`` in its run folder). Copies from a named
 run are kept in ``tests/cases/``. The model is compared with the transistors at codes 0, 32, 64, 96 and 127.
 
-The table gives the model's error, (model − transistors)/transistors, from CI run 4 (``model`` at each corner).
+The table gives the model's error, (model − transistors)/transistors, from the named run at 9788a9a (``model`` at
+each corner).
 The supply end is the far end of the corner's supply range (1.08 V at typical and fast, 1.32 V at slow), and the
 temperature end the far end of its temperature range (70 C at typical and slow, 0 C at fast), both at code 64.
 Every corner's parameters are measured at both ends of each range, so these points were measured by the block
 benches. At typical the model is also compared at 1.32 V and 0 C, which no block bench measured, where its two
-shifts add: it reads +0.018% there.
+shifts add: it reads +0.016% there.
 
 .. list-table::
    :header-rows: 1
@@ -280,38 +280,38 @@ shifts add: it reads +0.018% there.
      - Supply end
      - Temperature end
    * - typical
-     - −0.014%
-     - +0.025%
-     - +0.001%
-     - −0.003%
-     - −0.021%
-     - +0.004%
+     - −0.017%
+     - +0.020%
+     - +0.010%
+     - +0.046%
+     - +0.050%
+     - +0.002%
      - −0.001%
    * - slow
      - +0.017%
      - +0.031%
-     - +0.021%
-     - +0.022%
-     - −0.000%
-     - +0.029%
-     - −0.008%
+     - +0.026%
+     - +0.068%
+     - +0.044%
+     - +0.034%
+     - −0.014%
    * - fast
-     - −0.022%
+     - −0.023%
      - +0.030%
-     - −0.024%
-     - −0.033%
-     - +0.053%
-     - −0.029%
-     - +0.007%
+     - −0.021%
+     - +0.029%
+     - +0.293%
+     - −0.028%
+     - +0.005%
 
 The limits are 0.3% at typical and 1% at the other corners over codes 0, 64 and 127, and the project holds the
 model within 0.2% at every code at typical. The main parameters at typical are C_eff = 2.069 pF (the drawn 2 pF
-with its switches, wiring and comparator input), Vref = 297 mV, I_thr = 79.2 nA, a base ramp current of 42.1 nA at
+with its switches, wiring and comparator input), Vref = 297 mV, I_thr = 79.2 nA, a base ramp current of 42.05 nA at
 code 64 and t_d = 399 ns at code 32.
 
-The model's trim bench (``model_trim``, CI run 4) runs the trim logic on the model at typical with full windows.
-It finds code 60, where the transistors run at −0.151% from 32.768 kHz and the model reads +0.004% from the
-transistors.
+The model's trim bench (``model_trim``, named run at 9788a9a) runs the trim logic on the model at typical with full
+windows. It finds code 61, where the transistors run at +0.262% from 32.768 kHz and the model reads +0.003% from
+the transistors.
 
 Using the trim logic
 --------------------

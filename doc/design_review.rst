@@ -252,6 +252,12 @@ Each finding below was shown in a netlist, a run folder or a run.
        comparator's inputs tied and Vref less the ramp current as one difference.
      - ``model`` (row ``model_unmeasured_tt``), ``tests/test_model_bench.py``, ``tests/test_clockmeas.py``,
        ``jitter`` (rows ``jitter`` and ``jitter_corners``).
+   * - –
+     - Line sensitivity 1.22%/V at ``ff_high_rc``, where the trim lands on pull-side code 98, because the pull
+       units' drains and the mirror's output followed VDD.
+     - serious
+     - Pull units cascoded, mirror self-cascoded.
+     - ``line`` row at ``ff_high_rc`` in ``make crossings``.
 
 Lesser points of the same review were taken as follows. The power bench now averages from 130 us, and the idle
 logic's current has its own row (``logic_idle_current``, on the pending list). Drift and line print the code that

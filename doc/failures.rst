@@ -436,3 +436,24 @@ The measurement found nothing, and the sign-off took no figure from those runs, 
 were not measured in CI run 4. The crossing is now extrapolated along the ramp's last microsecond before the
 decision, which gives a delay for every sample. Runs: CI run 4 at 2a22661, and ``signoff sim
 signoff/trimosc.toml period --corner tt --samples 16`` at 5fa3fde.
+
+DAC pull path following the supply
+-----------------------------------
+
+With ff transistors, wcs passives and 70 C (crossing ``ff_high_rc``) the trim search lands on code 98, on the pull
+side, and the line sensitivity there was 1.216%/V against 1%/V. No bench had held a pull-side code on ff devices.
+The PMOS pull units and the offset drained into the turnaround mirror's diode at about 0.25 V, so their Vds moved
+with the whole supply, and the mirror's output drain sat at ramp_in, which follows VDD while the diode does not.
+From 1.08 to 1.32 V, I_ramp/I_thr rose by 0.275% at code 98 and 0.396% at code 127 at that crossing, against
+-0.05% at code 0. The pull units and the offset now drain into pull_sum, which a PMOS cascode holds a fixed drop
+below VDD, and both sides of the mirror are self-cascodes. The ratio's change at code 98 fell to 0.107%, and the
+line sensitivity at the crossing to 0.54%/V at code 100, which the search now finds there.
+
+The first cut gave the cascode's gate to ramp_in. It met the line row, but the units kept only 0.1 V at slow and
+1.08 V, a 20u cascode of 40 fingers leaked enough into mirror_in to move code 0 by 0.1% over the supply at fast,
+and the DAC bench's operating points failed to converge at 2 of 128 codes at typical and up to 38 in its mismatch
+samples. The cascode's gate is now a long PMOS diode fed by an NMOS copy of the pulled current, which converges at
+every code and gives the units a drop of 0.13 V at slow and 0.27 V at typical at every code. Runs: ``signoff sim
+crossings/trimosc_crossings.toml line --corner ff_high_rc`` with ``line_code`` at 98 on 2d607fb (before) and at
+100 on 9788a9a (after), bench ``dac`` on the first cut, and development decks of the bias with the DAC at codes 0,
+25, 64, 98 and 127 at 1.08 and 1.32 V.

@@ -23,10 +23,13 @@ current, and a binary search on a tester's 32.768 kHz reference finds the code t
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration, made by `.ci/run` on a clean clone at
-commit 2a22661 (CI run 4, on eight cores). `signoff/trimosc.toml` ended SIGNOFF OPEN: the three rows that failed
-(the comparator's delay at slow and its supply shift at fast, and the idle logic's current) are on the pending
-list, and all four planted faults were caught. `signoff/trimosc_core.toml` ended SIGNOFF PASS. Nothing here is
+Every figure below comes from `signoff run signoff/trimosc.toml -j 6` at commit 9788a9a, outside CI, except
+where a row names another run. It failed only on the three rows of the pending list (the comparator's delay at
+slow and its supply shift at fast, and the idle logic's current). It was stopped during its planted faults, after
+the reference's start-up fault and the logic's keep-rule fault had been caught, so the DAC's fault was not judged
+in it.
+`signoff/trimosc_core.toml`, whose drawn core that commit did not change, ended SIGNOFF PASS in CI run 4 at
+2a22661. Nothing here is
 signed off yet. Corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and
 fast (ff, bcs, 1.32 V, 70 C).
 
@@ -36,44 +39,40 @@ estimated wire loads between the blocks.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency after the trim search on transistors | within ±0.6% | -0.15% (code 60) | +0.11% (code 98) | +0.35% (code 26) |
-| Frequency at code 64, untrimmed | | 33.41 kHz | 27.89 kHz | 41.01 kHz |
-| Frequency at code 0 | at most 29.5 kHz | 22.36 kHz | 18.71 kHz | 27.33 kHz |
-| Frequency at code 127 | at least 36.0 kHz | 44.35 kHz | 36.93 kHz | 54.56 kHz |
-| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.45% (code 60) | -0.57% (code 98) | +0.10% (code 26) |
-| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.11%/V (code 60) | 0.62%/V (code 98) | 0.07%/V (code 26) |
-| Power, trim logic idle on transistors | at most 0.8 uW | 0.587 uW | | |
-| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 106.4 us | 109.4 us | 84.5 us |
+| Frequency after the trim search on transistors | within ±0.6% | +0.27% (code 61) | +0.17% (code 99) | +0.33% (code 26) |
+| Frequency at code 64, untrimmed | | 33.37 kHz | 27.86 kHz | 40.98 kHz |
+| Frequency at code 0 | at most 29.5 kHz | 22.32 kHz | 18.68 kHz | 27.33 kHz |
+| Frequency at code 127 | at least 36.0 kHz | 44.03 kHz | 36.74 kHz | 53.98 kHz |
+| Drift over 0 to 70 C at the trimmed code | within ±1.5% | -0.40% (code 61) | -0.55% (code 98) | +0.07% (code 26) |
+| Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.03%/V (code 61) | 0.04%/V (code 98) | 0.18%/V (code 26) |
+| Line sensitivity at ff transistors, wcs R and C, 70 C (crossing) | at most 1%/V | | | 0.54%/V (code 100) |
+| Power, trim logic idle on transistors | at most 0.8 uW | 0.585 uW | | |
+| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 106.2 us | 110.5 us | 84.3 us |
 | Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 42.6 us | 29.8 us | 18.8 us |
-| Code 0 and code 127, 16 mismatch samples | as above | 21.94 to 22.85 kHz and 43.34 to 45.29 kHz | | |
-| Untrimmed spread, 16 mismatch samples | stretch | 0.89% sigma/mean (see below) | | |
-| Comparator offset, raw and after chopping, 16 samples | stretch | 5.53 mV and 0.36 mV sigma (see below) | | |
+| Code 0 and code 127, 16 mismatch samples | as above | 21.96 to 22.82 kHz and 43.00 to 45.02 kHz | | |
+| Untrimmed spread, 16 mismatch samples | stretch | 0.84% sigma/mean | | |
+| Comparator offset, raw and after chopping, 16 samples | stretch | 3.55 mV and 0.31 mV sigma | | |
 | Period jitter, estimate from .noise | stretch | 26.5 ns rms | 32.2 ns rms | 29.1 ns rms |
-| Model against transistors, codes 0, 64 and 127 | 0.3% tt, 1% corners | 0.021% | 0.021% | 0.053% |
-| Frequency at the code that the trim logic finds on the model | within ±0.6% | -0.15% (code 60) | | |
+| Model against transistors, codes 0, 64 and 127 | 0.3% tt, 1% corners | 0.050% | 0.044% | 0.293% |
+| Frequency at the code that the trim logic finds on the model | within ±0.6% | +0.26% (code 61) | | |
 | Trim logic bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | |
 | Trim logic worst setup and hold slack, slow and fast, route violations | at least 0 ns, 0 | 10561 ns, 0.114 ns, 0 | | |
 
-In CI run 4 the period bench gave no figures for 5 of its 16 mismatch samples, so the three stretch rows on them
-were not measured. Those samples decide before C1 reaches Vref, because their offset exceeds the comparator's
-overdrive, and the bench's delay measurement waited for a crossing that never came. The delay is now taken from
-the crossing extrapolated along the ramp's last microsecond. The spread and offsets above come from `signoff sim
-signoff/trimosc.toml period --corner tt --samples 16` at 5fa3fde, which also gives 297.3 ns for the comparator's delay
-at typical against 298.4 ns by the old measurement. CI was not run again after that change.
-
 Drift and line run at a code that they estimate from a run at code 64 and the DAC's linear law, given in
-brackets. At every corner it equals the code that the trim search found.
+brackets. At typical and fast it equals the code that the trim search found, and at slow it lies one step below.
+The line row at the crossing of ff transistors with wcs passives holds the code that the trim search finds there
+(`signoff sim crossings/trimosc_crossings.toml line --corner ff_high_rc` and `trim` at 9788a9a, outside CI).
 
 The blocks are also held to their shares of the architecture's budgets in the same run.
 
 | Block row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Comparator delay t_d, comparator bench (schematic) | at most 300 ns | 195 ns | 233 ns | 205 ns |
-| Comparator delay in the whole circuit, drawn core | at most 300 ns | 298 ns | 339 ns (pending) | 178 ns |
+| Comparator delay in the whole circuit, drawn core | at most 300 ns | 297 ns | 338 ns (pending) | 177 ns |
 | Comparator delay change, 1.08 to 1.32 V | at most 8 ns | 6.0 ns | 2.2 ns | 12.9 ns (pending) |
 | Comparator current | at most 150 nA | 145 nA | | |
 | t_d from the model's core bench, drawn core | at most 450 ns | 399 ns | 410 ns | 304 ns |
-| t_d change over the supply range | at most 15 ns | 4.5 ns | 5.7 ns | 2.8 ns |
+| t_d change over the supply range | at most 15 ns | 4.4 ns | 5.7 ns | 2.7 ns |
 | Phase generator delay to the next ramp at 1.32 V | at most 150 ns | 79 ns | 86 ns | 73 ns |
 | Phase generator delay change, 1.08 to 1.32 V | at most 7 ns | 2.5 ns | 3.7 ns | 2.1 ns |
 | Overlap of any switch pair | 0 ns | 0 ns | 0 ns | 0 ns |
@@ -81,17 +80,18 @@ The blocks are also held to their shares of the architecture's budgets in the sa
 | Phase generator current | at most 30 nA | 27.3 nA | | |
 | Idle trim logic current | at most 40 nA | 72.4 nA (pending) | | |
 | Net leakage on the ramping capacitor and on Vref, drawn core | within ±40 pA | -4.4 and -4.6 pA | -0.6 and -0.4 pA | -15.8 and -24.5 pA |
-| Vref at the decisions against its mean | within ±0.1% | 0.040% | 0.029% | 0.043% |
+| Vref at the decisions against its mean | within ±0.1% | 0.040% | 0.031% | 0.043% |
 | Peak loop gain of the reference's core loop | at most 0.8 | 0.474 | 0.481 | 0.445 |
-| Recovery of I_thr and of the ramp current from a disturbed state | at most 100 us | 75.7 and 74.2 us | 75.5 and 74.0 us | 68.8 and 67.8 us |
-| Recovery after six supply dips, the slowest | at most 100 us | 65.6 us | 39.1 us | 60.6 us |
-| Model at 1.32 V and 0 C, where no block bench measured | within ±0.2% | +0.018% | | |
-| DAC DNL, 16 mismatch samples, largest and smallest | at most +0.5, at least -1 LSB | +0.375 and -0.407 | | |
+| Recovery of I_thr and of the ramp current from a disturbed state | at most 100 us | 75.7 and 74.7 us | 72.8 and 72.3 us | 68.8 and 67.8 us |
+| Recovery after six supply dips, the slowest | at most 100 us | 65.8 us | 38.9 us | 60.8 us |
+| Model at 1.32 V and 0 C, where no block bench measured | within ±0.2% | +0.016% | | |
+| DAC DNL, 16 mismatch samples, largest and smallest | at most +0.5, at least -1 LSB | +0.399 and -0.411 | | |
 | Ramp start shift, 1.08 to 1.32 V | stretch, 0.3 mV | 0.13 mV | 0.15 mV | 0.12 mV |
-| DAC 63-to-64 step | stretch, 0.5 to 1.5 LSB | 1.00 | 1.00 | 1.02 |
-| DAC DNL | stretch, 0.5 LSB | 0.030 | 0.019 | 0.037 |
+| DAC 63-to-64 step | stretch, 0.5 to 1.5 LSB | 0.99 | 1.00 | 0.95 |
+| DAC DNL | stretch, 0.5 LSB | 0.010 | 0.004 | 0.113 |
 
-The leakage at tt and slow comes from `signoff/trimosc_core.toml` in the same run, and at fast from both.
+The leakage at tt and slow comes from `signoff/trimosc_core.toml` in CI run 4, and at fast from the named run,
+which gives the same figures as CI run 4 there.
 
 The loop bench cuts the core loop at the gate of XM2 in a copy of the bias netlist that it types out itself,
 and reads the loop gain with Middlebrook's double injection at the operating point. It starts that operating
@@ -132,6 +132,7 @@ step plus 0.1% of 32.768 kHz. Line sensitivity fell at typical and fast and rose
 `make mismatch-trim` runs the trim search on 16 fixed-seed mismatch samples at typical. Its run at b20c04e, on
 the drawn core with the redrawn comparator and the eight-window search, found codes 57 to 63 (sigma 1.8 codes)
 and trimmed errors from -0.22% to +0.29% (sigma 0.15%), against ±0.6%. The nominal part found code 60 at -0.15%.
+That run predates the DAC's pull cascode, which moved the nominal part to code 61 at +0.27%, and was not repeated.
 It took 182 CPU-minutes (64 minutes on three threads) on a machine that ran other simulations beside it. The run
 at 7cb3021, on the schematic core before the reference's cascode and with seven windows, had found codes 55 to 58
 and errors from -0.24% to +0.28% (sigma 0.20%).
@@ -175,16 +176,22 @@ pins add about 10 fF to clk_out (0.5 nW), which the first part leaves out.
 
 | Figure | Limit | tt |
 |---|---|---|
-| Power, oscillator and idle trim logic | at most 0.8 uW | 0.587 uW |
-| Power of the oscillator | | 0.500 uW |
+| Power, oscillator and idle trim logic | at most 0.8 uW | 0.585 uW |
+| Power of the oscillator | | 0.498 uW |
 | Idle trim logic (row `logic_idle_current`) | 40 nA | 0.087 uW (72.4 nA) |
 
-The figures come from `signoff sim signoff/trimosc.toml power --corner tt --samples 0` at b20c04e. The logic
+The figures come from the named run at 9788a9a. The logic
 draws 72.4 nA, more than the 40 nA of its budget, which was estimated from the Liberty leakage of a smaller
 netlist. The eighth window and the verdict flops took it from 383 to 533 cells. The row is on the pending list,
 and the total holds.
 
 ### CPU time
+
+A clean clone at 9788a9a pinned to two cores (`taskset -c 0,1`, empty HOME) was stopped after 57 minutes, in
+its drift bench, because it would have ended after this session. Its trim bench took 21 minutes of wall time
+and span 37, about twice the idle two-core run at 2d607fb (11.5 and 23.4 minutes of CPU time on two cores), while
+the machine ran the named run at 9788a9a on its other six cores. The DAC bench at typical took under a minute
+alone on that machine (`signoff sim signoff/trimosc.toml dac --corner tt --samples 0`).
 
 CI run 4 took 54.3 minutes of wall time on eight cores and 335.9 CPU-minutes of user time (`/usr/bin/time`
 on `.ci/run`), against 130 CPU-minutes (on the pending list). It was first started on two cores with `taskset -c
@@ -253,7 +260,7 @@ caught by LVS. `make rules` in the same run measured no LU.b or wide-metal spaci
   because stage1 still carries 4.6 fF of wiring between the comparator's two rows. t_d itself (410 ns at slow)
   is within its 450 ns budget.
 - The comparator bench's delay change from 1.08 to 1.32 V is 12.9 ns at fast against its 8 ns share, because
-  stage2 now swings to VDD. The whole circuit's line sensitivity at fast is 0.07%/V.
+  stage2 now swings to VDD. The whole circuit's line sensitivity at fast is 0.18%/V.
 - The idle trim logic draws 72 nA against its 40 nA share of the power budget. The power row holds.
 - A reference knocked off with the supply up and the start-up sense node already charged restarts only by
   leakage. No supply dip reaches that state (the `bias_dip` row times six real dips), and the power-down mode
@@ -273,7 +280,7 @@ reference cycles (31.25 ms, 0.1% a count). The bit is kept when the count is at 
 code c, and an eighth window counts whichever of c and c + 1 the seventh window did not, so that the code whose
 count lies nearer to 1024 is kept (c on a tie). The eight windows take about 8310 reference cycles (254 ms), and
 the found code goes to the fuses and the trim pins. It lies within half a DAC step plus 0.1% of 32.768 kHz, about
-±0.36% at typical, ±0.33% at slow and ±0.44% at fast. `rtl/trimosc_trim.sv` carries out the search, and
+±0.37% at typical, ±0.32% at slow and ±0.43% at fast. `rtl/trimosc_trim.sv` carries out the search, and
 `doc/trim_logic.rst` describes it with its testbench. The ``trim`` bench makes the same eight decisions on the
 transistor circuit in one transient. The datasheet, `doc/datasheet.rst`, tells you how to use the macro, the trim
 logic and the model.
@@ -318,8 +325,7 @@ it is asked for a supply or temperature beyond its measured points.
 
 - The bias and the DAC with their next stages' loads give the base current, the thirteen sources and the threshold
   current from operating points at 17 codes. Each operating point starts from the node voltages of a settled 150 us
-  transient, because the reference also has a zero-current solution. Codes 0 and 127 give the two curvatures, which
-  come mostly from the pull units' NMOS mirror.
+  transient, because the reference also has a zero-current solution. Codes 0 and 127 give the two curvatures.
 - The drawn core and the phase generator run on a copy of the ramp mirror at the ramp currents of codes 32 and 96,
   with the threshold and comparator currents of the bias bench. A twin output of the mirror reads the ramp current.
   Each half-period is split at the reset's release and the crossing of Vref into the ramp (Q_th/I_ramp) and t_d.
