@@ -22,12 +22,19 @@ set tcorner = "$&tcorner"
 let same_temp = abs(tcorner - 27) lt 0.5
 set same_temp = "$&same_temp"
 
-* stage 0 finds the code that trims this process at 1.2 V and 27 C, unless line_code
-* gives it, and stages 1 to 3 run that code at 1.2, 1.08 and 1.32 V at the corner's
-* temperature. Stage 1 goes on in the same run where that temperature is 27 C. A supply step within a run is avoided,
+* stage 0 finds the code that trims this process at 1.2 V and 27 C, and stages 1 to 3
+* run that code at 1.2, 1.08 and 1.32 V at the corner's temperature. Stage 1 goes on in
+* the same run where that temperature is 27 C. A supply step within a run is avoided,
 * because the bias takes about 100 us to settle after it. Figures that outlive a run
 * are kept with set, because a new run makes a new current plot.
-foreach stage 0 1 2 3
+set stages = ( 0 1 2 3 )
+
+* skip stage 0 where line_code gives the code
+if @vline_code[dc] ge 0
+  set stages = ( 1 2 3 )
+  set same_temp = 0
+end
+foreach stage $stages
   if $stage = 0
     alterparam vdd=1.2
     alterparam code=64
@@ -39,10 +46,11 @@ foreach stage 0 1 2 3
     let tfrom = 130u
   end
   if $stage = 1
-    let code = floor(64 + (32.768/$f0 - 1)*105/0.55 + 0.5)
-    let code = max(0, min(127, code))
     if @vline_code[dc] ge 0
       let code = @vline_code[dc]
+    else
+      let code = floor(64 + (32.768/$f0 - 1)*105/0.55 + 0.5)
+      let code = max(0, min(127, code))
     end
     set code = "$&code"
   end

@@ -63,10 +63,9 @@ XMKICKL kick i_dacref VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p p
 
 * steering switches
 * Every unit goes to its output through two series switches and to VSS through two
-* parallel ones. An off switch then has its gate at VDD, at least 0.1 V above both its
-* ends, which holds its leakage to a few pA at the fast corner. The switch at the output
-* is the one gated by the sign, so the gate tunnelling seen by ramp_in and pull_sum
-* changes only at the 63-to-64 step.
+* parallel ones, so an off switch has its gate at VDD, at least 0.1 V above both its
+* ends. The switch at the output is the one gated by the sign, so the gate tunnelling
+* seen by ramp_in and pull_sum changes only at the 63-to-64 step.
 XSPUSH0A ramp_in trim6 push_mid_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPUSH0B push_mid_0 trim0 push_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSPUSH0C VSS trim6_n push_0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
