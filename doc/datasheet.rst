@@ -35,7 +35,8 @@ output, which carries the fuse code in normal use.
    * - trim
      - in
      - 7
-     - DAC code, full-swing CMOS levels; code 64 is the untrimmed middle
+     - DAC code, full-swing CMOS levels; code 64 is the untrimmed middle. Drive it from the always-on
+       domain: a domain that is switched off drops it to code 0 (22.3 kHz at typical) or leaves it floating
    * - clk_out
      - out
      - 1
@@ -112,8 +113,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are the worst of the three corners, typ is the typical corner. The corners are typical (tt, 1.2 V,
-27 C), slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast (ff, bcs resistor and capacitor, 1.32 V, 70 C).
+Min and max are the worst of the three corners, typ is the typical corner. A row that names the corners in
+brackets gives one figure for each corner instead, in that order. The corners are typical (tt, 1.2 V, 27 C),
+slow (ss, wcs resistor and capacitor, 1.08 V, 0 C) and fast (ff, bcs resistor and capacitor, 1.32 V, 70 C).
 "Extracted" figures come from the whole circuit with the drawn core as its extracted layout and the other blocks
 as schematics with estimated wire loads. Each figure names its run.
 
@@ -126,7 +128,12 @@ as schematics with estimated wire loads. Each figure names its run.
      - Typ
      - Max
      - Source
-   * - Frequency after trim, error from 32.768 kHz
+   * - Frequency after trim, error from 32.768 kHz: bound of the search (see Trimming)
+     - −0.43%
+     - ±0.37%
+     - +0.43%
+     - half a DAC step (``model``) plus one count
+   * - Error at the code that one search found (slow, typical, fast)
      - +0.17%
      - +0.27%
      - +0.33%
@@ -171,11 +178,17 @@ as schematics with estimated wire loads. Each figure names its run.
      - 0.585 uW
      -
      - extracted, ``power``
-   * - Start-up from the supply ramp to the first valid edge
+   * - Start-up: from the start of a 10 us supply ramp to the first rising edge after which every period
+       lies within 1% of the settled period
      - 84.3 us
      - 106.2 us
      - 110.5 us
      - extracted, ``startup``
+   * - Period jitter, rms, estimate from .noise at code 64
+     -
+     - 26.5 ns
+     - 32.2 ns
+     - schematic, ``jitter``
    * - Model error against the transistors, codes 0 to 127
      -
      - 0.050%
@@ -191,6 +204,23 @@ Every figure in the table comes from ``signoff run signoff/trimosc.toml -j 6`` a
 and the bench named beside it. A typical part draws about 488 nA. The drift's min and max are the largest signed
 changes at any corner, at the slow corner's 70 C and 0 C points. At the crossing of ff transistors with wcs
 passives at 70 C, where the search finds code 100, the line sensitivity is 0.54%/V (the page Corner crossings).
+
+The trimmed error's min and max are the bound that the Trimming section derives, not a measured spread. The row
+below it gives where one search landed at each corner. At fast the two codes nearest 32.768 kHz lie on either
+side of it at nearly equal distance, so a window that counts one edge more or less can keep the other code, and a
+part at fast may trim below 32.768 kHz as well as above it.
+
+The start-up figures are the slowest of three runs at each corner, at the code that the bench estimates for the
+trim, at code 0 and at code 127. Code 0 was the slowest at every corner. At the estimated code (61 at typical, 98
+at slow, 26 at fast) the part starts in 36.4 us at typical, 56.4 us at slow and 47.7 us at fast (``startup``,
+named run at 9788a9a). The whole circuit was run with the 10 us ramp only. For the slower ramps that Operating
+conditions allow, the reference alone comes within 5% of its final current 42.6 us at typical (29.8 us at slow,
+18.8 us at fast) of the supply passing 1.08 V, the worse of a 10 us and a 1 ms ramp (``bias_startup``). The
+oscillator's start-up on a 1 ms ramp was not simulated.
+
+The jitter is the rms period jitter from .noise of the comparator, the reset switches' kT/C and Vref less the ramp
+current, on the blocks' schematics at code 64, because ngspice's devices are silent in a transient. It is about
+0.09% of the period at typical.
 
 Trimming
 --------
@@ -238,7 +268,9 @@ bias and DAC bench (``model``), both in the named run at 9788a9a. One count of t
 step, so the search resolves every code.
 
 The found code lies within half a DAC step plus one count (0.1%) of 32.768 kHz: about ±0.37% at typical, ±0.32%
-at slow and ±0.43% at fast, before drift and supply change.
+at slow and ±0.43% at fast, before drift and supply change. The bound takes the nominal DAC step. Mismatch widens
+single steps: the ``dac`` bench's 16 mismatch samples at typical (named run at 9788a9a) reach a DNL of +0.40 LSB,
+which adds about 0.11% to the bound where such a step straddles 32.768 kHz.
 
 error is asserted, and code keeps fuse_code, when any of the following happens:
 
@@ -257,8 +289,13 @@ temperature are real inputs, and the corner is chosen by the parameter file, whi
 parameter or as the ``+trimosc_params=FILE`` plusarg. Below 0.8 V the model holds clk_out low.
 
 The parameter files are written by the model bench from block simulations at each corner (``signoff sim
-signoff/trimosc.toml model --corner C`` leaves ``trimosc_model.params`` in its run folder). Copies from a named
-run are kept in ``tests/cases/``. The model is compared with the transistors at codes 0, 32, 64, 96 and 127.
+signoff/trimosc.toml model --corner C`` leaves ``model.params`` in its run folder). For system
+simulation, take the files from a model bench run on the present design, such as the named run at 9788a9a.
+The files ``tests/cases/model_params_*.txt`` are the logic bench's inputs, copied from model bench runs at 5d77be3
+and f9f38df, before the comparator's redraw. They do not describe the present macro: on the typical copy the model
+gives 33.12 kHz at code 64 (``benches/model_sweep_tb.sv`` in Icarus at 1.2 V and 27 C), where the transistors run
+at 33.36 kHz (``model`` at typical, named run at 9788a9a). The model is compared with the transistors at codes 0,
+32, 64, 96 and 127.
 
 The table gives the model's error, (model − transistors)/transistors, from the named run at 9788a9a (``model`` at
 each corner).
@@ -359,13 +396,13 @@ Curves
    :width: 48%
 
 The lines are the model, run in Icarus on the parameters that the model bench wrote at each corner, and the
-points are the transistors with the extracted core, all from CI run 3, before the comparator's redraw. They were
-not drawn again from CI run 4, whose frequencies lie 0.6 to 0.9% higher. Frequency against code shows the model's
-sweep of all 128 codes beside the whole circuit at codes 0, 32, 64, 96 and 127. Frequency against temperature and
-against supply are at each corner's trimmed code, at the corner's supply and temperature respectively, with the
-points of ``drift`` and ``line``. The start-up waveform is ``startup`` at typical and the trimmed code, with the
-10 us supply ramp drawn as applied. ``make plots RUN=build/signoff/trimosc`` draws the four plots from a run
-folder.
+points are the transistors with the extracted core, all from the named run at 9788a9a. Frequency against code
+shows the model's sweep of all 128 codes beside the whole circuit at codes 0, 32, 64, 96 and 127. Frequency against
+temperature and against supply are at the code that the drift and line benches estimate for the trim (61 at
+typical, 98 at slow, 26 at fast; the search finds 99 at slow), at the corner's supply and temperature
+respectively, with the points of ``drift`` and ``line``. The start-up waveform is ``startup`` at typical and the
+estimated code, with the 10 us supply ramp drawn as applied. ``make plots RUN=build/signoff/trimosc`` draws the
+four plots from a run folder.
 
 Limitations
 -----------
@@ -373,17 +410,19 @@ Limitations
 - Only the core is drawn. The bias, the DAC, the phase generator and the trim logic are simulated as schematics
   or synthesised netlists with estimated wire loads, and the logic's netlist leaves out the buffers that the flow
   adds. LVS of the trim logic is not run, because the stock flow's LVS step fails as installed.
-- The comparator is slower on the drawn core than its share of the delay budget allows (463 ns in the whole
-  circuit at typical against 300 ns), so the delay from a crossing to the next ramp is about 560 ns at typical and
-  600 ns at slow against 450 ns. The model carries this delay, and the line sensitivity stays within its limit.
-- The drift is not compensated. It stays within ±0.5% over 0 to 70 C at every corner, but a part used at one
-  temperature extreme keeps that offset.
-- A short supply dip can leave the start-up circuit disarmed. The reference then recovers by leakage alone and
-  had not recovered within the bench's 200 us at typical and slow (74.5 us at fast), so the start-up time is
-  stated for a supply ramp from 0 V only.
-- At the crossing of the fast process with a 1.08 V supply at 70 C, the leakage on the ramping capacitor is
-  about 74 pA, above its 40 pA budget and about 0.2% of the ramp current (the page Corner crossings).
-- The period jitter is not characterised. ngspice's devices are silent in a transient, and the .noise estimate of
-  the comparator's trip no longer converges on the present bias.
-- The trimmed accuracy under mismatch was last run on the schematic core, before the reference's cascode
-  (``make mismatch-trim``, 16 samples, -0.24% to +0.28%).
+- The comparator's delay in the whole circuit is 338 ns at slow (297 ns at typical), over its 300 ns share of the
+  delay from a crossing to the next ramp, because its first stage still carries 4.6 fF of wiring. That delay,
+  t_d, is 410 ns at slow and 399 ns at typical, within its 450 ns budget, and the model carries it (``period``
+  and ``model``, named run at 9788a9a).
+- The comparator's delay changes by 12.9 ns from 1.08 to 1.32 V at fast, against its 8 ns share, because its
+  second stage swings to VDD (``comp_delay``). The whole circuit's line sensitivity at fast is 0.18%/V.
+- The idle trim logic draws 72 nA at typical against its 40 nA share of the power budget (``power``). The supply
+  power holds at 0.585 uW.
+- The drift is not compensated. Over 0 to 70 C it stays between −0.55% and +0.30% of the 27 C frequency at the
+  three corners, and a part used at one temperature extreme keeps that offset.
+- The start-up time is stated for a 10 us ramp from 0 V. After six supply dips to 0.3, 0.5 and 0.7 V the reference
+  and the ramp current return within 5% of working within 65.8 us (``bias_dip``, the slowest dip, at typical). A
+  reference knocked off with the supply up and its start-up sense node still charged restarts only by leakage; no
+  supply dip in that bench reaches that state.
+- The trimmed accuracy under mismatch was last run at b20c04e, before the DAC's pull cascode (``make
+  mismatch-trim``, 16 samples at typical, −0.22% to +0.29%).

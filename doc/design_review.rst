@@ -258,8 +258,14 @@ Each finding below was shown in a netlist, a run folder or a run.
      - serious
      - Pull units cascoded, mirror self-cascoded.
      - ``line`` row at ``ff_high_rc`` in ``make crossings``.
+   * - –
+     - The datasheet gave one search's outcome as the trimmed range, no start-up conditions, and old model
+       parameters for system simulation.
+     - minor
+     - The search's bound, the ramp and edge criterion, and the source of present parameters stated.
+     - Datasheet.
 
 Lesser points of the same review were taken as follows. The power bench now averages from 130 us, and the idle
 logic's current has its own row (``logic_idle_current``, on the pending list). Drift and line print the code that
-each corner used, and the README gives it. ``make mismatch-trim`` was run again on the current design. The
+each corner used, and the README gives it. ``make mismatch-trim`` was run again at b20c04e. The
 README and the datasheet name the run behind every figure.

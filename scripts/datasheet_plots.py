@@ -41,13 +41,20 @@ def read_figures(path):
     return figures
 
 
-def bench_log(run, bench, corner):
-    """Return the log of one bench at one corner in a signoff run folder."""
+def bench_figures(run, bench, corner):
+    """Return the figures of one bench at one corner in a signoff run folder.
+
+    A deck prints into run.log and its post step into post.log; a later log's figure wins.
+    """
     folder = run / "spec" / bench / corner
-    for name in ("command.log", "run.log"):
-        if (folder / name).is_file():
-            return folder / name
-    raise PlotError(f"no log of {bench} at {corner} in {folder}")
+    logs = [folder / name for name in ("command.log", "run.log", "post.log")
+            if (folder / name).is_file()]
+    if not logs:
+        raise PlotError(f"no log of {bench} at {corner} in {folder}")
+    figures = {}
+    for log in logs:
+        figures.update(read_figures(log))
+    return figures
 
 
 def need(figures, name, where):
@@ -179,9 +186,9 @@ def main():
             data = {}
             for corner in CORNERS:
                 print(f"datasheet_plots: reading {corner}", flush=True)
-                drift = read_figures(bench_log(args.run, "drift", corner))
-                line = read_figures(bench_log(args.run, "line", corner))
-                model = read_figures(bench_log(args.run, "model", corner))
+                drift = bench_figures(args.run, "drift", corner)
+                line = bench_figures(args.run, "line", corner)
+                model = bench_figures(args.run, "model", corner)
                 code = int(need(drift, "code", f"drift at {corner}"))
                 warm = need(drift, "freq_27c_khz", f"drift at {corner}")
                 data[corner] = {

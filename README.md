@@ -47,7 +47,7 @@ estimated wire loads between the blocks.
 | Line sensitivity, 1.08 to 1.32 V, at the trimmed code | at most 1%/V | 0.03%/V (code 61) | 0.04%/V (code 98) | 0.18%/V (code 26) |
 | Line sensitivity at ff transistors, wcs R and C, 70 C (crossing) | at most 1%/V | | | 0.54%/V (code 100) |
 | Power, trim logic idle on transistors | at most 0.8 uW | 0.585 uW | | |
-| Start-up to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 106.2 us | 110.5 us | 84.3 us |
+| Start-up from the start of a 10 us ramp to the first valid edge, slowest of trimmed, 0 and 127 | under 500 us | 106.2 us | 110.5 us | 84.3 us |
 | Reference start-up, worse of 10 us and 1 ms ramps | at most 100 us | 42.6 us | 29.8 us | 18.8 us |
 | Code 0 and code 127, 16 mismatch samples | as above | 21.96 to 22.82 kHz and 43.00 to 45.02 kHz | | |
 | Untrimmed spread, 16 mismatch samples | stretch | 0.84% sigma/mean | | |
