@@ -36,7 +36,8 @@ output, which carries the fuse code in normal use.
      - in
      - 7
      - DAC code, full-swing CMOS levels; code 64 is the untrimmed middle. Drive it from the always-on
-       domain: a domain that is switched off drops it to code 0 (22.3 kHz at typical) or leaves it floating
+       domain: a domain that is switched off drops it to code 0 (22.3 kHz at typical, ``span`` in the named run at
+       9788a9a) or leaves it floating
    * - clk_out
      - out
      - 1
@@ -407,6 +408,9 @@ four plots from a run folder.
 Limitations
 -----------
 
+Figures in this section come from the named run at 9788a9a (``signoff run signoff/trimosc.toml -j 6``) and
+the bench named beside them, unless another run is named.
+
 - Only the core is drawn. The bias, the DAC, the phase generator and the trim logic are simulated as schematics
   or synthesised netlists with estimated wire loads, and the logic's netlist leaves out the buffers that the flow
   adds. LVS of the trim logic is not run, because the stock flow's LVS step fails as installed.
@@ -419,7 +423,7 @@ Limitations
 - The idle trim logic draws 72 nA at typical against its 40 nA share of the power budget (``power``). The supply
   power holds at 0.585 uW.
 - The drift is not compensated. Over 0 to 70 C it stays between −0.55% and +0.30% of the 27 C frequency at the
-  three corners, and a part used at one temperature extreme keeps that offset.
+  three corners (``drift``), and a part used at one temperature extreme keeps that offset.
 - The start-up time is stated for a 10 us ramp from 0 V. After six supply dips to 0.3, 0.5 and 0.7 V the reference
   and the ramp current return within 5% of working within 65.8 us (``bias_dip``, the slowest dip, at typical). A
   reference knocked off with the supply up and its start-up sense node still charged restarts only by leakage; no

@@ -44,7 +44,7 @@ def read_figures(path):
 def bench_figures(run, bench, corner):
     """Return the figures of one bench at one corner in a signoff run folder.
 
-    A deck prints into run.log and its post step into post.log; a later log's figure wins.
+    A deck prints into run.log and its post step into post.log; a name printed in two logs is an error.
     """
     folder = run / "spec" / bench / corner
     logs = [folder / name for name in ("command.log", "run.log", "post.log")
@@ -53,7 +53,11 @@ def bench_figures(run, bench, corner):
         raise PlotError(f"no log of {bench} at {corner} in {folder}")
     figures = {}
     for log in logs:
-        figures.update(read_figures(log))
+        found = read_figures(log)
+        twice = sorted(set(found) & set(figures))
+        if twice:
+            raise PlotError(f"{log} prints {', '.join(twice)} again")
+        figures.update(found)
     return figures
 
 
